@@ -1,0 +1,77 @@
+vm_core_ac: vm_core gain and phase for a few codes from ideal quadrature drive, supply current
+* Supply and code levels follow the header's vdd.
+Vdd vdd 0 {vdd}
+* Ideal quadrature drive at vcm: 1 V differential on I and on Q, Q leads I by 90 deg
+* (as the ppf delivers). Gain = 20 log10 |V(vmp)-V(vmn)| per volt of I (or Q) input.
+* vcm stand-in: 1.40 V at tt (bias builds it from a replica of the pair device).
+Vip ip 0 dc 1.40 ac 0.5 0
+Vin in 0 dc 1.40 ac 0.5 180
+Vqp qp 0 dc 1.40 ac 0.5 90
+Vqn qn 0 dc 1.40 ac 0.5 270
+* vbn_dac stand-in: one diode-connected copy of the unit source fed the unit current
+XMB vbn_dac vbn_dac 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Ib 0 vbn_dac 100u
+* driver stage-1 input stand-in: 40 fF from each output to vss
+Clp vmp 0 40f
+Cln vmn 0 40f
+* code sources vm6..vm0 (0 or vdd), set per code below
+V6 vm6 0 0
+V5 vm5 0 0
+V4 vm4 0 0
+V3 vm3 0 0
+V2 vm2 0 0
+V1 vm1 0 0
+V0 vm0 0 0
+XDUT ip in qp qn vmp vmn vm6 vm5 vm4 vm3 vm2 vm1 vm0 vbn_dac vdd 0 vm_core
+.control
+set num_threads=1
+* read the supply back from an operating point, then drop that plot
+op
+let vdx=v(vdd)
+set vdv = "$&vdx"
+destroy all
+set ph31 = 0
+foreach c 31 15 16 0 30 1 95 32
+* scalars for the code live in the const plot (never destroyed)
+  setplot const
+  let cc=$c
+  let x6=$vdv*(floor(cc/64)-2*floor(cc/128))
+  let x5=$vdv*(floor(cc/32)-2*floor(cc/64))
+  let x4=$vdv*(floor(cc/16)-2*floor(cc/32))
+  let x3=$vdv*(floor(cc/8)-2*floor(cc/16))
+  let x2=$vdv*(floor(cc/4)-2*floor(cc/8))
+  let x1=$vdv*(floor(cc/2)-2*floor(cc/4))
+  let x0=$vdv*(cc-2*floor(cc/2))
+  alter v6 dc = $&x6
+  alter v5 dc = $&x5
+  alter v4 dc = $&x4
+  alter v3 dc = $&x3
+  alter v2 dc = $&x2
+  alter v1 dc = $&x1
+  alter v0 dc = $&x0
+  op
+  let idd=-i(vdd)*1e3
+  let iside=(@m.xdut.xsip.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xsin.msky130_fd_pr__nfet_01v8[id])*1e3
+  let qside=(@m.xdut.xsqp.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xsqn.msky130_fd_pr__nfet_01v8[id])*1e3
+  let cm=(v(vmp)+v(vmn))/2
+  echo "vm_idd_ma_c$c = $&idd"
+  echo "vm_i_side_ma_c$c = $&iside"
+  echo "vm_q_side_ma_c$c = $&qside"
+  echo "vm_out_cm_v_c$c = $&cm"
+  destroy all
+  ac lin 1 2.44e9 2.44e9
+  let g=v(vmp)-v(vmn)
+  let gdb=db(g)
+  let ph=cph(g)*180/pi
+  if $c = 31
+    set ph31 = "$&ph"
+  end
+  let phr=ph-$ph31
+  let phr=phr-360*floor((phr+180)/360)
+  echo "vm_gain_db_c$c = $&gdb"
+  echo "vm_phase_deg_c$c = $&ph"
+  echo "vm_phase_rel31_deg_c$c = $&phr"
+  destroy all
+end
+.endc
+.end

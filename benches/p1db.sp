@@ -1,0 +1,57 @@
+p1db: output 1 dB compression at 2.44 GHz, transistors, the two bounding pairs (DR-3)
+* Pair A: code 31 at drv 0 (strongest vector, least driver current).
+* Pair B: code 15 at drv 7 (a weak vector, most driver current).
+* The available source power steps from -30 to +6 dBm in 2 dB steps of 20 carrier cycles
+* each, in one transient per pair, on a grid of 40 points a cycle. benches/p1db_post.tcl
+* demodulates the last 10 cycles of each step at the carrier and prints op1db_dbm (the lower pair), gain_ss_db, each pair's figure, and
+* each block's output-referred 1 dB point (DR-2).
+.include cells/phaser_channel.sp
+.include benches/fixture.inc
+.param fc = 2.44e9
+* EMF amplitude for available power P (dBm) into 100 ohm: sqrt(8*100*1e-3*10^(P/10)),
+* with P = -30 + 2*k dBm during step k = 0..18 (20 cycles each)
+Bamp amp 0 V = sqrt(0.8*pow(10, (-30 + 2*min(floor(time*fc/20), 18))/10))
+Bsp sp 0 V = 0.5*v(amp)*sin(2*pi*fc*time)
+Bsn sn 0 V = -0.5*v(amp)*sin(2*pi*fc*time)
+Ven en 0 {vdd}
+Vvm6 vm6 0 0
+Vvm5 vm5 0 0
+Vvm4 vm4 0 {vdd}
+Vvm3 vm3 0 {vdd}
+Vvm2 vm2 0 {vdd}
+Vvm1 vm1 0 {vdd}
+Vvm0 vm0 0 {vdd}
+Vdrv2 drv2 0 0
+Vdrv1 drv1 0 0
+Vdrv0 drv0 0 0
+.control
+set num_threads=1
+op
+let vdc = v(vdd)
+set vsup = $&vdc
+* pair A: code 31, drv 0
+destroy all
+save v(xchan.ip) v(xchan.in) v(xchan.vmp) v(xchan.vmn) v(xchan.xdrv.s1p) v(xchan.xdrv.s1n) v(rf_outp) v(rf_outn)
+tran 10.245901639p 155.7377049n 0 10.245901639p
+linearize
+let vin = v(xchan.ip) - v(xchan.in)
+let vvm = v(xchan.vmp) - v(xchan.vmn)
+let vs1 = v(xchan.xdrv.s1p) - v(xchan.xdrv.s1n)
+let vout = v(rf_outp) - v(rf_outn)
+wrdata p1db_a.dat vin vvm vs1 vout
+* pair B: code 15 (a = 15: vm4 = 0), drv 7
+alter vvm4 dc = 0
+alter vdrv2 dc = $vsup
+alter vdrv1 dc = $vsup
+alter vdrv0 dc = $vsup
+destroy all
+save v(xchan.ip) v(xchan.in) v(xchan.vmp) v(xchan.vmn) v(xchan.xdrv.s1p) v(xchan.xdrv.s1n) v(rf_outp) v(rf_outn)
+tran 10.245901639p 155.7377049n 0 10.245901639p
+linearize
+let vin = v(xchan.ip) - v(xchan.in)
+let vvm = v(xchan.vmp) - v(xchan.vmn)
+let vs1 = v(xchan.xdrv.s1p) - v(xchan.xdrv.s1n)
+let vout = v(rf_outp) - v(rf_outn)
+wrdata p1db_b.dat vin vvm vs1 vout
+.endc
+.end

@@ -1,0 +1,460 @@
+# trim.test - tests of tcl/trim.tcl on synthetic records (architecture section 5).
+# Pure Tcl: no simulator. Run: tclsh tests/trim.test (or tclsh tests/all.tcl).
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. tcl trim.tcl]
+
+# ---- synthetic channel -------------------------------------------------------------
+# Each code c has a base phase beta(c) and base gain gamma(c); measured at driver code d
+# it reads phase beta + theta(d) and gain gamma + (d - 4) dB. theta(d) is a per-driver-code
+# phase offset (DR-6). The 128 codes split into 64 intended codes c_i = (37 i + 31) mod 128
+# (state 0 -> code 31) and 64 decoys e_i = c_i xor 64. At its own levelling driver code,
+# c_i sits within 0.25 deg of phi0 + 5.625 i and e_i 1.2 deg off; the decoys level at
+# drv 4, the intended codes at drv 7 - k_i with k_i = 3i mod 8. So the known table is
+# state i -> {c_i, 7 - k_i}. Measured at drv 4, an intended code is off by up to 4 deg and
+# the decoy wins: picking at drv 4 gives a different, worse table.
+namespace eval synth {
+    variable theta {-4.0 -2.5 -1.5 -0.5 0.0 0.75 1.75 3.0}
+    variable itot 3.1e-3
+}
+
+proc synth::build {phi0} {
+    variable theta
+    variable beta
+    variable gamma
+    variable expect
+    array unset beta
+    array unset gamma
+    set expect [dict create]
+    for {set i 0} {$i < 64} {incr i} {
+        set c [expr {(37 * $i + 31) % 128}]
+        set e [expr {$c ^ 64}]
+        set k [expr {(3 * $i) % 8}]
+        set eps [expr {$i == 0 ? 0.0 : 0.125 * ((7 * $i) % 5 - 2)}]
+        set d [expr {7 - $k}]
+        set beta($c) [expr {$phi0 + 5.625 * $i + $eps - [lindex $theta $d]}]
+        set beta($e) [expr {$phi0 + 5.625 * $i + (($i % 2) ? 1.2 : -1.2) - [lindex $theta 4]}]
+        foreach x [list $c $e] kk [list $k 3] {
+            set eta [expr {$x == 31 ? 0.0 : 0.05 + 0.2 * (($x * 13) % 7) / 6.0}]
+            set gamma($x) [expr {-2.0 + $kk + $eta}]
+        }
+        dict set expect $i [list $c $d]
+    }
+    return $expect
+}
+
+# A record as the bench makes it, with correct read-backs at 27 C, 1.8 V.
+proc synth::rec {seq c d} {
+    variable theta
+    variable beta
+    variable gamma
+    variable itot
+    set a [expr {$c & 31}]
+    set p [expr {$beta($c) + [lindex $theta $d]}]
+    set g [expr {$gamma($c) + $d - 4}]
+    return [dict create seq $seq code $c drv $d rseq $seq temp 27.0 vdd 1.8 \
+        ii [expr {$itot * $a / 31.0}] iq [expr {$itot * (31 - $a) / 31.0}] \
+        g240 [expr {$g + 0.1}] p240 [trim::wrap [expr {$p - 2.0}]] \
+        g244 $g p244 [trim::wrap $p] \
+        g248 [expr {$g - 0.1 + 0.01 * ($c % 3)}] p248 [trim::wrap [expr {$p + 2.0 + 0.05 * ($c % 4)}]]]
+}
+
+proc synth::recs {pairs} {
+    set out {}
+    set s 0
+    foreach p $pairs { lappend out [rec [incr s] {*}$p] }
+    return $out
+}
+
+# The whole procedure (steps 2-4) on the synthetic channel; order: identity or reverse.
+proc synth::run {{order identity} {atdrv4 0}} {
+    set pairs {}
+    for {set c 0} {$c < 128} {incr c} { lappend pairs [list $c 4] }
+    set rec4 [recs $pairs]
+    set pairs {}
+    for {set d 0} {$d < 8} {incr d} { lappend pairs [list 31 $d] }
+    set rec31 [recs $pairs]
+    if {$order eq "reverse"} { set rec4 [lreverse $rec4]; set rec31 [lreverse $rec31] }
+    set pred [trim::predict $rec4 $rec31]
+    set pairs {}
+    for {set c 0} {$c < 128} {incr c} {
+        lappend pairs [list $c [expr {$atdrv4 ? 4 : [dict get $pred $c]}]]
+    }
+    set recp [recs $pairs]
+    if {$order eq "reverse"} { set recp [lreverse $recp] }
+    set pmap [trim::phase_pick $recp]
+    set pairs {}
+    foreach c [lsort -integer -unique [dict values $pmap]] {
+        for {set d 0} {$d < 8} {incr d} { lappend pairs [list $c $d] }
+    }
+    set recg [recs $pairs]
+    if {$order eq "reverse"} { set recg [lreverse $recg] }
+    return [list $pred [trim::gain_pick $pmap $recg]]
+}
+
+# Phase RMS (deg) of a table on the synthetic channel at 2.44 GHz.
+proc synth::phase_rms {table} {
+    set pairs {}
+    dict for {i e} $table { lappend pairs $e }
+    return [dict get [trim::figures $table [recs [lsort -unique $pairs]]] 244 phase_rms]
+}
+
+# Minimal records for the pick tests: code, drv and 2.44 GHz gain and phase only.
+proc mini {code drv g p} {
+    return [dict create code $code drv $drv g244 $g p244 $p]
+}
+
+# ---- angles and the untrimmed map ---------------------------------------------------
+
+test wrap-1 {wrap into (-180, 180]} -body {
+    lmap x {0 180 -180 190 -190 540 -540 359.5 -359.5 720} { trim::wrap $x }
+} -result {0.0 180.0 180.0 -170.0 170.0 180.0 180.0 -0.5 0.5 0.0}
+
+test designed-1 {designed phases of the axis codes} -body {
+    lmap c {31 0 95 32 15} { format %.4f [trim::designed_phase $c] }
+} -result {0.0000 90.0000 180.0000 -90.0000 46.8476}
+
+test untrimmed-1 {untrimmed map: nearest designed phase, ties to the lower code, drv 4} -body {
+    set m [trim::untrimmed_map]
+    list [dict size $m] [dict get $m 0] [dict get $m 16] [dict get $m 32] [dict get $m 48] \
+        [lsort -unique [lmap {i e} $m { lindex $e 1 }]]
+} -result {64 {31 4} {0 4} {95 4} {32 4} 4}
+
+# ---- known answer -----------------------------------------------------------------
+
+test known-1 {synthetic channel with per-driver-code phase offsets gives the known table} -body {
+    set expect [synth::build 10.0]
+    lassign [synth::run] pred table
+    expr {$table eq $expect}
+} -result 1
+
+test known-2 {levelling prediction of the synthetic channel: drv = 7 - k} -body {
+    synth::build 10.0
+    lassign [synth::run] pred table
+    list [dict get $pred 31] [dict get $pred [expr {31 ^ 64}]] [dict get $pred 68] [dict get $pred 105]
+} -result {7 4 4 1}
+
+test dr6-1 {picking at drv 4 gives a different, worse table (DR-6)} -body {
+    set expect [synth::build 10.0]
+    lassign [synth::run identity 1] pred wrong
+    set ndiff 0
+    dict for {i e} $wrong { if {$e ne [dict get $expect $i]} { incr ndiff } }
+    list [expr {$ndiff >= 16}] [expr {[synth::phase_rms $wrong] > [synth::phase_rms $expect] + 0.5}] \
+        [expr {[synth::phase_rms $expect] < 0.2}]
+} -result {1 1 1}
+
+test known-3 {known table in reverse record order} -body {
+    set expect [synth::build 10.0]
+    lassign [synth::run reverse] pred table
+    expr {$table eq $expect}
+} -result 1
+
+test wrap-2 {wrap-around: phi0 at 179 deg, state 1's target 184.625 reads -175.375} -body {
+    set expect [synth::build 179.0]
+    lassign [synth::run] pred table
+    lassign [synth::run reverse] pred2 table2
+    list [expr {$table eq $expect}] [expr {$table2 eq $expect}] [expr {[synth::phase_rms $table] < 0.2}]
+} -result {1 1 1}
+
+test wrap-3 {wrap-around: a target at 180 takes the code at -179.75, not 179.5} -body {
+    # phi0 = 0 (code 31); state 32's target is 180
+    set r [list [mini 31 4 0 0.0] [mini 5 4 0 179.5] [mini 9 4 0 -179.75]]
+    list [dict get [trim::phase_pick $r] 32] [dict get [trim::phase_pick [lreverse $r]] 32]
+} -result {9 9}
+
+# ---- ties and worst-case picks, both orders -----------------------------------------
+
+test tie-1 {phase pick: equal distance above and below -> lower code, both orders} -body {
+    # phi0 = 0; state 2's target is 11.25; codes 40 and 12 are 0.5 deg either side
+    set r [list [mini 31 4 0 0.0] [mini 12 4 0 11.75] [mini 40 4 0 10.75]]
+    list [dict get [trim::phase_pick $r] 2] [dict get [trim::phase_pick [lreverse $r]] 2]
+} -result {12 12}
+
+test tie-2 {phase pick: two codes with one vector (0 and 64) -> code 0, both orders} -body {
+    set r [list [mini 31 4 0 0.0] [mini 64 4 0 90.0] [mini 0 4 0 90.0]]
+    list [dict get [trim::phase_pick $r] 16] [dict get [trim::phase_pick [lreverse $r]] 16]
+} -result {0 0}
+
+test tie-3 {phase pick: the reference's twin (63) ties with 31 -> state 0 is 31, both orders} -body {
+    set r [list [mini 63 4 0 0.0] [mini 31 4 0 0.0]]
+    list [dict get [trim::phase_pick $r] 0] [dict get [trim::phase_pick [lreverse $r]] 0]
+} -result {31 31}
+
+# Gain-pick records: every state on code 31 except state 5 on code 7; gains dyadic so
+# that distances tie exactly.
+proc gainset {g7} {
+    set pmap [dict create]
+    for {set i 0} {$i < 64} {incr i} { dict set pmap $i [expr {$i == 5 ? 7 : 31}] }
+    set r {}
+    for {set d 0} {$d < 8} {incr d} {
+        lappend r [mini 31 $d [expr {$d * 0.5}] 0.0]
+        lappend r [mini 7 $d [lindex $g7 $d] 40.0]
+    }
+    return [list $pmap $r]
+}
+
+test tie-4 {gain pick: equal distance to T -> lower drv, both orders} -body {
+    # code 7 is the weakest (largest gain 1.25 = T); code 31 reaches 1.25 from 1.0 and 1.5
+    lassign [gainset {-2.25 -2 -1.75 -1.5 -1 0 0.75 1.25}] pmap r
+    list [dict get [trim::gain_pick $pmap $r] 0] [dict get [trim::gain_pick $pmap [lreverse $r]] 0] \
+        [dict get [trim::gain_pick $pmap $r] 5]
+} -result {{31 2} {31 2} {7 7}}
+
+test worst-1 {gain pick: the worst state sets T wherever it stands in the records} -body {
+    lassign [gainset {-2.25 -2 -1.75 -1.5 -1 0 0.75 1.25}] pmap r
+    set a [trim::gain_pick $pmap $r]
+    set b [trim::gain_pick $pmap [lreverse $r]]
+    set c [trim::gain_pick $pmap [concat [lrange $r 8 end] [lrange $r 0 7]]]
+    list [expr {$a eq $b && $b eq $c}] [dict get $a 1]
+} -result {1 {31 2}}
+
+test tie-5 {prediction: equal distance -> lower drv, both orders} -body {
+    # code 31 steps 0.5 dB a code; code 3 is the weakest (reaches target 0.5);
+    # code 9 predicts -0.75 + 0.5 (d - 4): 0.25 at drv 6 and 0.75 at drv 7, either side of 0.5
+    set r31 {}
+    for {set d 0} {$d < 8} {incr d} { lappend r31 [mini 31 $d [expr {($d - 4) * 0.5}] 0.0] }
+    set r4 [list [mini 31 4 0.0 0.0] [mini 3 4 -1.0 10.0] [mini 9 4 -0.75 20.0]]
+    set a [trim::predict $r4 $r31]
+    set b [trim::predict [lreverse $r4] [lreverse $r31]]
+    list [dict get $a 9] [dict get $b 9] [dict get $a 3] [dict get $a 31]
+} -result {6 6 7 5}
+
+# ---- table write and strict read ------------------------------------------------------
+
+proc goodtable {} {
+    set t [dict create]
+    for {set i 0} {$i < 64} {incr i} { dict set t $i [list [expr {(37 * $i + 31) % 128}] [expr {$i % 8}]] }
+    return $t
+}
+
+# The good table's text with line n (1 = header) replaced by $new ("" deletes it).
+proc garble {n new} {
+    set lines [split [trim::table_text [goodtable] tt 7] \n]
+    if {$new eq "DELETE"} {
+        set lines [lreplace $lines [expr {$n - 1}] [expr {$n - 1}]]
+    } else {
+        lset lines [expr {$n - 1}] $new
+    }
+    return [join $lines \n]
+}
+
+test table-1 {write then read gives the table, corner and seed back} -setup {
+    close [file tempfile path trim_table.txt]
+} -body {
+    trim::write_table $path [goodtable] ss ""
+    set r [trim::read_table $path]
+    list [expr {[dict get $r table] eq [goodtable]}] [dict get $r corner] [dict get $r seed]
+} -cleanup {
+    file delete $path
+} -result {1 ss none}
+
+test table-2 {table text: header without a date, then state vm drv} -body {
+    lrange [split [trim::table_text [goodtable] tt 3] \n] 0 2
+} -result {{# guidebeam_phaser trim table corner tt seed 3} {0 31 0} {1 68 1}}
+
+test garbled-1 {short table fails naming the line} -body {
+    trim::parse_table [garble 65 DELETE]
+} -returnCodes error -match glob -result {*line 64:*63 entries*}
+
+test garbled-2 {duplicate state fails naming the line} -body {
+    trim::parse_table [garble 12 "9 4 2"]
+} -returnCodes error -match glob -result {*line 12: state 9 given twice: '9 4 2'}
+
+test garbled-3 {state out of range} -body {
+    trim::parse_table [garble 12 "64 4 2"]
+} -returnCodes error -match glob -result {*line 12: state out of range*'64 4 2'}
+
+test garbled-4 {vm out of range} -body {
+    trim::parse_table [garble 30 "28 128 2"]
+} -returnCodes error -match glob -result {*line 30: vm out of range*'28 128 2'}
+
+test garbled-5 {drv out of range} -body {
+    trim::parse_table [garble 30 "28 100 8"]
+} -returnCodes error -match glob -result {*line 30: drv out of range*'28 100 8'}
+
+test garbled-6 {leading zero (031, octal to Tcl) fails} -body {
+    trim::parse_table [garble 2 "0 031 0"]
+} -returnCodes error -match glob -result {*line 2: vm is not a plain decimal: '0 031 0'}
+
+test garbled-7 {hex (0x1f) fails} -body {
+    trim::parse_table [garble 2 "0 0x1f 0"]
+} -returnCodes error -match glob -result {*line 2: vm is not a plain decimal: '0 0x1f 0'}
+
+test garbled-8 {text fails} -body {
+    trim::parse_table [garble 40 "38 abc 1"]
+} -returnCodes error -match glob -result {*line 40: vm is not a plain decimal*}
+
+test garbled-9 {NaN fails} -body {
+    trim::parse_table [garble 40 "38 1 NaN"]
+} -returnCodes error -match glob -result {*line 40: drv is not a plain decimal*}
+
+test garbled-10 {leading zero in a state and a drv fail too} -body {
+    list [catch {trim::parse_table [garble 3 "01 68 1"]} a] $a \
+        [catch {trim::parse_table [garble 3 "1 68 01"]} b] $b
+} -match glob -result {1 {*line 3: state is not a plain decimal*} 1 {*line 3: drv is not a plain decimal*}}
+
+test garbled-11 {sign, blank, extra field, tab fail} -body {
+    lmap l [list "1 +68 1" "" "1 68 1 0" "1\t68 1" "-1 68 1" " 1 68 1"] {
+        catch {trim::parse_table [garble 3 $l]} m
+        string match "*line 3:*" $m
+    }
+} -result {1 1 1 1 1 1}
+
+test garbled-12 {65 entries fail naming the extra line} -body {
+    trim::parse_table "[trim::table_text [goodtable] tt 7]5 6 7\n"
+} -returnCodes error -match glob -result {*line 66: state 5 given twice*}
+
+test garbled-13 {a missing header fails} -body {
+    trim::parse_table [garble 1 "state vm drv"]
+} -returnCodes error -match glob -result {*line 1: not a table header*}
+
+# ---- measurement records (DR-5) ---------------------------------------------------
+
+set cond [dict create temp 27 vdd 1.8 itot 3.1e-3]
+
+# A good batch: codes 10..19 at drv 3, seq 101..110, with its requests.
+proc batch {} {
+    synth::build 10.0
+    set recs {}
+    set reqs {}
+    set s 100
+    for {set c 10} {$c < 20} {incr c} {
+        incr s
+        lappend reqs [list $s $c 3]
+        lappend recs [synth::rec $s $c 3]
+    }
+    return [list $recs $reqs]
+}
+
+# The good batch with field k of record n (0-based) set to v.
+proc badfield {n k v} {
+    lassign [batch] recs reqs
+    set r [lindex $recs $n]
+    dict set r $k $v
+    lset recs $n $r
+    return [list $recs $reqs]
+}
+
+test records-1 {a good batch passes, in any order, and comes back in request order} -body {
+    lassign [batch] recs reqs
+    set a [trim::check_records $recs $reqs $cond]
+    set b [trim::check_records [lreverse $recs] $reqs $cond]
+    list [llength $a] [expr {$a eq $b}] [lmap r $a { dict get $r seq }]
+} -result {10 1 {101 102 103 104 105 106 107 108 109 110}}
+
+test records-2 {NaN in a gain fails naming the record} -body {
+    trim::check_records {*}[badfield 3 g244 NaN] $cond
+} -returnCodes error -match glob -result {*seq 104 (code 13 drv 3) g244: not a finite number: 'NaN'}
+
+test records-3 {text, inf, hex and a leading-zero code fail} -body {
+    lmap {k v} {p240 abc temp inf ii 0x1f vdd -Inf code 013 seq 0x6a} {
+        catch {trim::check_records {*}[badfield 2 $k $v] $cond} m
+        list $k [string match "*not a*" $m]
+    }
+} -result {{p240 1} {temp 1} {ii 1} {vdd 1} {code 1} {seq 1}}
+
+test records-12 {a record with a code or drv out of range fails} -body {
+    list [catch {trim::check_records {*}[badfield 0 code 128] $cond} a] $a \
+        [catch {trim::check_records {*}[badfield 0 drv 8] $cond} b] $b
+} -result {1 {check: record seq 101 (code 128 drv 3) out of range} 1 {check: record seq 101 (code 10 drv 8) out of range}}
+
+test records-4 {a missing record fails the count} -body {
+    lassign [batch] recs reqs
+    trim::check_records [lrange $recs 0 end-1] $reqs $cond
+} -returnCodes error -match glob -result {*9 records for 10 requests}
+
+test records-5 {a duplicated record fails, naming it} -body {
+    lassign [batch] recs reqs
+    trim::check_records [lreplace $recs 4 4 [lindex $recs 3]] $reqs $cond
+} -returnCodes error -match glob -result {*record seq 104 (code 13 drv 3) duplicated}
+
+test records-6 {a record that answers another code fails} -body {
+    trim::check_records {*}[badfield 5 code 99] $cond
+} -returnCodes error -match glob -result {*seq 106 (code 99 drv 3) does not match its request (code 15 drv 3)}
+
+test records-7 {wrong-condition record: temperature off by 0.02 C fails} -body {
+    trim::check_records {*}[badfield 6 temp 27.02] $cond
+} -returnCodes error -match glob -result {*seq 107 * temperature 27.02 C, want 27.0 C}
+
+test records-8 {wrong-condition record: the build condition read back at the apply condition fails} -body {
+    # the apply step at 85 C, 1.62 V whose alter did not take: the record reads 27 C
+    lassign [batch] recs reqs
+    trim::check_records $recs $reqs [dict create temp 85 vdd 1.62 itot 3.1e-3]
+} -returnCodes error -match glob -result {*seq 101 * temperature 27.0 C, want 85.0 C}
+
+test records-9 {wrong-condition record: v(vdd) off by 2 mV fails, 0.5 mV passes} -body {
+    list [catch {trim::check_records {*}[badfield 1 vdd 1.802] $cond} m] [string match "*v(vdd) 1.802*" $m] \
+        [catch {trim::check_records {*}[badfield 1 vdd 1.8005] $cond}]
+} -result {1 1 0}
+
+test records-10 {side currents of another code fail the share check} -body {
+    # code 12 (a = 12) reading the currents of a = 14
+    trim::check_records {*}[badfield 2 ii [expr {3.1e-3 * 14 / 31.0}]] $cond
+} -returnCodes error -match glob -result {*seq 103 (code 12 drv 3)*share*}
+
+test records-11 {a DAC total off by 20 % fails} -body {
+    lassign [batch] recs reqs
+    set r [lindex $recs 0]
+    dict set r ii [expr {[dict get $r ii] * 1.2}]
+    dict set r iq [expr {[dict get $r iq] * 1.2}]
+    trim::check_records [lreplace $recs 0 0 $r] $reqs $cond
+} -returnCodes error -match glob -result {*seq 101 * DAC total*}
+
+test stale-1 {stale record: it reads back the previous request's sequence number} -body {
+    trim::check_records {*}[badfield 4 rseq 104] $cond
+} -returnCodes error -match glob -result {*seq 105 (code 14 drv 3) is stale: * previous request's sequence number 104}
+
+test stale-2 {stale record: all its read-backs equal the previous record's} -body {
+    lassign [batch] recs reqs
+    set r [lindex $recs 3]
+    dict set r seq 105
+    dict set r rseq 105
+    dict set r code 14
+    # the currents of code 13 fail the share check too; the stale check comes first
+    trim::check_records [lreplace $recs 4 4 $r] $reqs $cond
+} -returnCodes error -match glob -result {*seq 105 (code 14 drv 3) is stale: its read-backs equal the previous record's}
+
+test stale-3 {a record with another sequence number read back fails} -body {
+    trim::check_records {*}[badfield 7 rseq 3] $cond
+} -returnCodes error -match glob -result {*seq 108 * reads back sequence number 3.0}
+
+# ---- canary and figures ------------------------------------------------------------
+
+proc canaryset {dp dg} {
+    set table [synth::build 10.0]
+    set pairs {}
+    dict for {i e} $table { lappend pairs $e }
+    set step4 [synth::recs $pairs]
+    set applied [synth::recs $pairs]
+    set r [lindex $applied 17]
+    dict set r p244 [expr {[dict get $r p244] + $dp}]
+    dict set r g244 [expr {[dict get $r g244] + $dg}]
+    return [list $table [lreplace $applied 17 17 $r] $step4]
+}
+
+test canary-1 {the canary passes on a reproduced table} -body {
+    trim::canary {*}[canaryset 0.005 0.0005]
+} -result 1
+
+test canary-2 {the canary fails at 0.02 deg and at 0.002 dB, naming the state} -body {
+    list [catch {trim::canary {*}[canaryset 0.02 0]} a] [string match "canary: state 17 *" $a] \
+        [catch {trim::canary {*}[canaryset 0 0.002]} b] [string match "canary: state 17 *" $b]
+} -result {1 1 1 1}
+
+test figures-1 {figures: a constant phase offset and wrap do not count; gain error is RMS about the mean} -body {
+    set table [dict create]
+    set recs {}
+    for {set i 0} {$i < 64} {incr i} {
+        dict set table $i [list $i 0]
+        set p [trim::wrap [expr {170.0 + $i * 5.625}]]
+        set g [expr {($i % 2) ? -1.5 : -0.5}]
+        lappend recs [dict create code $i drv 0 g240 $g p240 $p g244 [expr {$g + 0.25}] p244 $p \
+            g248 $g p248 [trim::wrap [expr {$p + ($i == 3 ? 2.0 : 0.0)}]]]
+    }
+    set f [trim::figures $table $recs]
+    list [format %.6f [dict get $f 244 phase_rms]] [format %.6f [dict get $f phase_rms]] \
+        [format %.6f [dict get $f gain_rms]] [format %.6f [dict get $f s21]] [format %.4f [dict get $f 244 mean]]
+} -result {0.000000 0.250000 0.500000 -1.000000 -0.7500}
+
+cleanupTests

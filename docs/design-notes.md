@@ -1,0 +1,58 @@
+# Design notes
+
+Each design failure met while building the channel: what failed, its cause, its fix.
+Figures are from plain ngspice runs of the block benches named, at the corner named
+(sky130 models as `signoff` feeds them), unless a note says otherwise.
+
+## Bias
+
+- **The PMOS mirrors had no headroom at 1.62 V.** A pfet_01v8 diode of w=10 l=1 at
+  50 uA needed 1.39 V of Vsg at tt (threshold 1.03 V); the pfet threshold rises with L
+  (0.74 V at l=0.15, 0.97 V at l=0.35, 1.0 V at l=0.8). Cause: the kit's pfet has a
+  strong reverse short-channel effect. Fix: l=0.35 and a wide device (w=40 at 100 uA,
+  Vsg 1.09 V, Vdsat 0.15 V), which leaves the vcm branch 0.25 V of Vds at ss, 1.62 V.
+- **Two stacked diodes put vcm at 1.6 V.** A replica of the pair over a wide NMOS diode
+  gave 1.57-1.71 V over the corners, far above the 1.30 V the core wants. Cause: each
+  diode costs a threshold (about 0.7 V) and the upper one carries body effect. Fix: the
+  pair replica over a res_high_po of about 4.4 kohm (the tail stack's 0.4 V), fed 100 uA
+  by a PMOS mirror: vcm 1.30 V at tt, 1.35 V at ss, 1.24 V at ff, the replica's source
+  (the tail it stands for) at 0.38-0.41 V over the corners.
+- **The stage-2 tail gate net slewed in about 38 ns.** Cause: 4.9 pF of mirror gates
+  charged by a 100 uA branch (0.77 V x 4.9 pF / 100 uA), against 20 ns a gate net in
+  the wake budget. Fix: the vbn_d2 branch carries 200 uA into two copies of the
+  reference device, keeping the mirror ratio. The bias draws about 0.58 mA at tt, over
+  its 0.5 mA line but inside the 29 mW design line for the channel.
+
+## Driver
+
+- **Stage 2 compresses at about -4.5 dBm, short of the -1 dBm block budget.** Cause:
+  -1 dBm into 100 ohm needs 0.40 V peak differential; with R2 = 150 ohm in parallel with
+  50 ohm a side, the pair must swing about 10.7 mA peak, more than its 8.2 mA tail can.
+  A tail bypass capacitor did not help (the short-channel pair is nearly linear in Vgs).
+  Open: more stage-2 current (about 12 mA, over the power line), or PMOS sources that
+  carry part of the DC so R2 can grow. The channel figure is judged by the p1db row.
+- **Stage 1 compresses at about -4.5 dBm at drv 0.** Cause: the output ceiling is about
+  tail current x R1, and drv 0 runs 1.78 mA. Partial fix: a 5 pF MIM from the tail to
+  vss (-5.7 to -4.5 dBm). The full -1 dBm needs about 2.6 mA at drv 0, which the 4 mA
+  line and the range can't both allow.
+- **Binary legs gave steps over 0.6 dB.** Cause: the gain goes about as I^0.5-0.6, so
+  binary legs make equal current steps and the first steps large; weights alone cap the
+  range near 3.1-3.3 dB (DR-9). Fix: two AND legs (series switches) beside three single
+  legs: 3.54 dB in steps of at most 0.55 dB, monotonic.
+- **Stage-1 input capacitance changed 11.6 fF a side across codes** without
+  neutralisation, against 8 fF (DR-10). Cause: the Miller capacitance of Cgd follows the
+  gain. Fix: cross-coupled 12.5 fF MIM capacitors: 1.5 fF of change.
+- **The pair thresholds are about 0.8 V.** Cause: body effect (bodies at vss, sources
+  at 0.5-0.6 V). It helps the DC-coupled interstage but takes tail headroom: the
+  stage-2 tail keeps 77 mV at ss, 1.62 V, 85 C.
+
+## Trim
+
+- **After a failed `ac`, a device query answered 0 with no error.** Cause: `@m...[id]`
+  does not depend on a plot. Fix: read-backs come from the analysis's own operating
+  point (`.options keepopinfo`, plot op1) after `destroy all`, so a failed analysis shows
+  as a missing vector and stops the run.
+- **`string is double -strict` accepts NaN, Inf and 0x1f, and `expr` reads 027 as
+  octal.** Cause: Tcl's number parsing (DR-11 reaches the measurements too). Fix:
+  read-back numbers must match a plain decimal or e-notation pattern, then pass `scan %g`
+  and a finite check.
