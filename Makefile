@@ -1,5 +1,6 @@
 # guidebeam_phaser
-#   make trim    build the 64-state table at tt and apply it; prints the results table
+#   make trim    build the 64-state table at tt (1.8 V, 27 C) and apply it at the four
+#                supply and temperature extremes of the trim rows; prints the results
 #   make test    the trim's tcltest cases
 #   make check   the tests, then signoff on the whole configuration, then the pending list
 # signoff (the project's sign-off tool) must be on PATH; only SIGNOFF PASS is signed off.
@@ -7,13 +8,13 @@
 TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 CONFIG  := signoff/phaser.toml
-TRIMDIR := build/signoff/phaser.sim.trim/spec/trim/tt
+TRIMDIR := build/signoff/phaser.sim.trim/spec/trim
 
 .PHONY: trim test check pending
 
 trim:
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt
-	@cat $(TRIMDIR)/results.md
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0
+	@for f in $(TRIMDIR)/tt_*/results.md; do echo "== $$f"; cat "$$f"; done
 
 test:
 	$(TCLSH) tests/all.tcl

@@ -1,20 +1,25 @@
-headroom: least Vds - Vdsat of the saturated devices at full code and full swing (DR-4)
-* Code 31 (all 31 units on the I+ pair), drv 7 (the whole stage-1 array in the tail), a
-* 2.44 GHz tone at -8 dBm available, which puts the output at about its 1 dB point at
-* tt. After 20 ns the least of Vds - Vdsat over the last 8 cycles is taken for every
-* device meant to be saturated: the pairs that carry current, every current source and
-* every diode and mirror of the bias. Switches (triode by design), logic and devices
-* that carry no current in this state (the off pairs, the driver's dump pair at drv 7)
-* are left out. All units of one DAC bit share their three nodes, so one unit a bit
-* stands for the bit. ngspice gives vds and vdsat with the device's own sign, so the
-* margin is vds - vdsat for both kinds.
-* Prints min_margin_mv and a text line naming the device that sets it.
+headroom: least Vds - Vdsat of the saturated devices at full code, quiet and at full swing (DR-4)
+* Code 31 (all 31 units on the I+ pair). Two transients: drv 7 (the whole stage-1 array
+* in the tail) and drv 0 (most of it in the dump pair). In each, the channel sits at its
+* operating point for 5 ns, the 2.44 GHz tone then rises over 5 ns to -8 dBm available
+* (which puts the output at about its 1 dB point at tt) and holds for 20 ns; the least
+* Vds - Vdsat over the whole transient is taken, so both the quiet state and the full
+* swing count. Devices: every device meant to be saturated, that is the pairs that carry
+* current, every current source and every diode and mirror of the bias; at drv 0 also
+* the dump pair. Switches (triode by design), logic and devices with no current in the
+* state (the off pairs; the dump pair at drv 7) are left out. All units of one DAC bit
+* share their three nodes, so one unit a bit stands for the bit. ngspice gives vds and
+* vdsat with the device's own sign, so the margin is vds - vdsat for both kinds.
+* Prints min_margin_mv, a text line naming the device that sets it, and a text line
+* with each device's margin in each pass.
 .include cells/phaser_channel.sp
 .include benches/fixture.inc
 .param fc = 2.44e9
-* -8 dBm available into 100 ohm: EMF sqrt(8*100*1e-3*10^(-0.8)) = 0.3566 V peak
-Bsp sp 0 V = 0.5*0.3566*sin(2*pi*fc*time)
-Bsn sn 0 V = -0.5*0.3566*sin(2*pi*fc*time)
+* -8 dBm available into 100 ohm: EMF sqrt(8*100*1e-3*10^(-0.8)) = 0.3566 V peak,
+* reached by a linear rise from 5 ns to 10 ns
+Bamp amp 0 V = 0.3566*min(max((time - 5e-9)/5e-9, 0), 1)
+Bsp sp 0 V = 0.5*v(amp)*sin(2*pi*fc*time)
+Bsn sn 0 V = -0.5*v(amp)*sin(2*pi*fc*time)
 Ven en 0 {vdd}
 Vvm6 vm6 0 0
 Vvm5 vm5 0 0
@@ -45,19 +50,35 @@ set devs = ( xvm.xmip1.msky130_fd_pr__nfet_01v8 xvm.xmip2.msky130_fd_pr__nfet_01
 + xbias.xpd2a.msky130_fd_pr__pfet_01v8 xbias.xpd2b.msky130_fd_pr__pfet_01v8
 + xbias.xrd2a.msky130_fd_pr__nfet_01v8 xbias.xrd2b.msky130_fd_pr__nfet_01v8
 + xbias.xpcm.msky130_fd_pr__pfet_01v8 xbias.xrcm.msky130_fd_pr__nfet_01v8 )
-foreach d $devs
-  save @m.xchan.{$d}[vds] @m.xchan.{$d}[vdsat]
-end
-destroy all
-* 20 ns to settle, then 8 carrier cycles
-tran 5p 23.2787n 20n 5p
+set devs0 = ( $devs xdrv.xmda.msky130_fd_pr__nfet_01v8 xdrv.xmdb.msky130_fd_pr__nfet_01v8 )
+op
+let vdc = v(vdd)
+set vsup = $&vdc
+setplot const
 let worst = 10
 set worstdev = none
-foreach d $devs
-  let mg = vecmin(@m.xchan.{$d}[vds] - @m.xchan.{$d}[vdsat])
-  if mg < worst
-    let worst = mg
-    set worstdev = $d
+foreach pass 7 0
+  if $pass = 0
+    alter vdrv2 dc = 0
+    alter vdrv1 dc = 0
+    alter vdrv0 dc = 0
+    set list = ( $devs0 )
+  else
+    set list = ( $devs )
+  end
+  foreach d $list
+    save @m.xchan.{$d}[vds] @m.xchan.{$d}[vdsat]
+  end
+  destroy all
+  tran 5p 30n 0 5p
+  foreach d $list
+    let mg = vecmin(@m.xchan.{$d}[vds] - @m.xchan.{$d}[vdsat])
+    let mgmv = mg*1000
+    echo "margin of $d at drv $pass: $&mgmv mV"
+    if mg < worst
+      let worst = mg
+      set worstdev = "$d at drv $pass"
+    end
   end
 end
 let mv = worst*1000

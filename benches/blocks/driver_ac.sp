@@ -2,8 +2,9 @@
 * Gain is from the vm_core stand-in EMF (differential) to V(rf_outp - rf_outn), so
 * the driver's input loading on the vm_core node is inside the figure; stage gains
 * are pin to pin. Prints name = number lines.
-* vm_core stand-in: 120 ohm from each of vmp/vmn to vdd - 0.25 V, 20 fF each, EMF
-* 0.5 V per side in antiphase. Bias stand-ins: one diode-connected reference each
+* vm_core stand-in: 270 ohm from each of vmp/vmn to vdd - 0.40 V, 20 fF each, EMF
+* 0.5 V per side in antiphase (270 ohm and vdd - 0.40 V: the resistive load and output
+* common mode of cells/vm_core.sp). Bias stand-ins: one diode-connected reference each
 * on vbn_d1 and vbn_d2, fed 100 uA from its own source (not from vdd).
 
 
@@ -14,10 +15,10 @@ Ir1 0 vbn_d1 100u
 XMR2 vbn_d2 vbn_d2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 Ir2 0 vbn_d2 100u
 * vm_core stand-in
-Vsp sp 0 dc {vdd-0.25} ac 0.5
-Vsn sn 0 dc {vdd-0.25} ac 0.5 180
-Rsp sp vmp 120
-Rsn sn vmn 120
+Vsp sp 0 dc {vdd-0.40} ac 0.5
+Vsn sn 0 dc {vdd-0.40} ac 0.5 180
+Rsp sp vmp 270
+Rsn sn vmn 270
 Csp vmp 0 20f
 Csn vmn 0 20f
 * channel load

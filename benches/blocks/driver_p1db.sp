@@ -1,5 +1,6 @@
 * driver_p1db: output-referred 1 dB compression of stage 1 and stage 2, driver alone
-* Tone 2.44 GHz from the vm_core stand-in (120 ohm + 20 fF per side to vdd - 0.25 V),
+* Tone 2.44 GHz from the vm_core stand-in (270 ohm + 20 fF per side to vdd - 0.40 V,
+* the resistive load and output common mode of cells/vm_core.sp),
 * EMF amplitude stepped; fundamentals by Fourier over 20 periods after 10 periods of
 * settling. Stage 1: gain V(s1)/V(vm), its output P = Vpk_diff^2/(2*100).
 * Stage 2: gain V(out)/V(s1), P into the 100 ohm || 200 fF load. drv 0 and drv 7.
@@ -10,10 +11,10 @@ XMR1 vbn_d1 vbn_d1 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 p
 Ir1 0 vbn_d1 100u
 XMR2 vbn_d2 vbn_d2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 Ir2 0 vbn_d2 100u
-Vsp sp 0 sin({vdd-0.25} 0.005 2.44e9 0 0 0)
-Vsn sn 0 sin({vdd-0.25} 0.005 2.44e9 0 0 180)
-Rsp sp vmp 120
-Rsn sn vmn 120
+Vsp sp 0 sin({vdd-0.40} 0.005 2.44e9 0 0 0)
+Vsn sn 0 sin({vdd-0.40} 0.005 2.44e9 0 0 180)
+Rsp sp vmp 270
+Rsn sn vmn 270
 Csp vmp 0 20f
 Csn vmn 0 20f
 Rl rf_outp rf_outn 100
@@ -31,7 +32,7 @@ op
 set opp=$curplot
 setplot $store
 let vddv = {$opp}.v(vdd)
-let vcm = vddv - 0.25
+let vcm = vddv - 0.40
 let nbad = 0
 foreach c 0 7
   let u = vddv*floor($c/7)
