@@ -23,18 +23,44 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   reference device, keeping the mirror ratio. The bias draws about 0.58 mA at tt, over
   its 0.5 mA line but inside the 29 mW design line for the channel.
 
+## vm_core
+
+- **vm_core compressed at -3.5 dBm (output-referred) at code 15** with its output CM at
+  vdd - 0.29 V (196 ohm a side, pairs w=48), against the -1 dBm block budget. Cause: a
+  resistive load limits the differential swing to about twice its DC drop, and the
+  45-degree codes reach only 1/sqrt(2) of an axis code's limit. Fix: a 0.395 V drop
+  (270 ohm a side) and pairs at gm/Id 8.0 (w=36): -0.84 dBm at code 15 in the block
+  bench. The driver's input common mode is then vdd - 0.40 V, not the 1.55 V its first
+  cut assumed (see the driver's dump-pair note).
+- **The unit sources had 70 mV of margin at tt** in the first cut. Cause: sign switches
+  of 36 um and code switches of 1.2 um a unit dropped 85 + 78 mV at full current. Fix:
+  switch widths doubled (52 and 45 mV) and vcm raised to 1.40 V.
+
 ## Driver
 
 - **Stage 2 compresses at about -4.5 dBm, short of the -1 dBm block budget.** Cause:
   -1 dBm into 100 ohm needs 0.40 V peak differential; with R2 = 150 ohm in parallel with
   50 ohm a side, the pair must swing about 10.7 mA peak, more than its 8.2 mA tail can.
-  A tail bypass capacitor did not help (the short-channel pair is nearly linear in Vgs).
-  Open: more stage-2 current (about 12 mA, over the power line), or PMOS sources that
-  carry part of the DC so R2 can grow. The channel figure is judged by the p1db row.
-- **Stage 1 compresses at about -4.5 dBm at drv 0.** Cause: the output ceiling is about
-  tail current x R1, and drv 0 runs 1.78 mA. Partial fix: a 5 pF MIM from the tail to
-  vss (-5.7 to -4.5 dBm). The full -1 dBm needs about 2.6 mA at drv 0, which the 4 mA
-  line and the range can't both allow.
+  A tail bypass capacitor did not help (the short-channel pair is nearly linear in Vgs;
+  10 pF moved it by -0.1 dB and took 19 mV of the pair's margin). Partial fix: tail 360
+  units (8.5 mA) with R2 at 142 ohm: -3.4 to -4.9 dBm over the corners. Still open
+  against the block budget; the channel row is met (see the README).
+- **Stage 1 compresses at about -4.5 dBm at drv 0; the channel missed op1db at ff,
+  85 C (-8.07 dBm).** Cause: stage 1's ceiling is about its tail current x R1, and drv 0
+  ran 71 of 147 array units (range 3.5-3.7 dB). Fix: a 5 pF MIM from the tail to vss
+  (-5.7 to -4.5 dBm), then base 90 of 176 units (range about 3.2 dB): stage 1 at drv 0
+  -2.3 to -4.2 dBm, channel -5.7 to -6.9 dBm.
+- **The array legs in the dump position were nearly in triode** (6 mV) at drv 0, ss,
+  1.62 V, 85 C. Cause: the input common mode is vdd - 0.40 V, not 1.55 V. Fix: dump pair
+  widened from 16 to 32 um (about 80 mV).
+- **A wider stage-2 pair failed headroom.** W=110 raised the gain but left XM2A/B 31 mV
+  at full swing (ss, 1.98 V, 85 C), where stage 1 drives one M2 gate to about
+  vdd - 0.12 V. Kept at W=90.
+- **The stage-2 tail had 42 mV of margin with no signal** at ss, 1.62 V, 85 C once the
+  headroom bench took the quiet state too (with the tone on, the tail node rises and the
+  margin read 82 mV). Cause: the tail node is the stage-1 output CM less Vgs2, lowest
+  there. Fix: XMT2 and its references in bias at l=0.35 (lower Vdsat): 64 mV; wider
+  fingers at l=0.5 instead cost the pair 10 mV at 1.98 V and were dropped.
 - **Binary legs gave steps over 0.6 dB.** Cause: the gain goes about as I^0.5-0.6, so
   binary legs make equal current steps and the first steps large; weights alone cap the
   range near 3.1-3.3 dB (DR-9). Fix: two AND legs (series switches) beside three single
