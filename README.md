@@ -31,11 +31,11 @@ headroom row, which is the project's own (DR-4).
 
 | Row | Figure (worst) | Limit | Where | Command |
 |---|---|---|---|---|
-| phase_rms | 1.04 deg (0.82-1.04); untrimmed 5.94-6.71 deg | <= 2.8 deg | tt; 1.62/1.98 V x -20/85 C; worst of 2.40/2.44/2.48 GHz | `signoff sim signoff/phaser.toml trim --corner tt` |
+| phase_rms | 1.26 deg (tt 0.82-1.04, ss 0.82-1.08, ff 1.19-1.26); untrimmed 4.95-6.91 deg | <= 2.8 deg | tt, ss, ff; each at 1.62/1.98 V x -20/85 C; worst of 2.40/2.44/2.48 GHz | tt: `signoff sim signoff/phaser.toml trim --corner tt`; every corner: `make check` |
 | phase_rms_mismatch | 0.913 deg (30 seeds: 0.775-0.913) | <= 2.8 deg | tt, table rebuilt per seed | same |
-| gain_rms | 0.132 dB (0.085-0.132); untrimmed 0.079-0.146 dB | <= 0.8 dB (stretch 0.4) | as phase_rms | same |
+| gain_rms | 0.166 dB (tt 0.085-0.132, ss 0.125-0.162, ff 0.139-0.166); untrimmed 0.079-0.264 dB | <= 0.8 dB (stretch 0.4) | as phase_rms | same |
 | gain_rms_mismatch | 0.150 dB (30 seeds: 0.090-0.150) | <= 0.8 dB | as phase_rms_mismatch | same |
-| s21 (levelled gain) | +10.7 dB (10.7-15.0) | >= -6 dB (stretch 0) | as phase_rms | same |
+| s21 (levelled gain) | +7.2 dB (tt 10.7-15.0, ss 12.3-16.2, ff 7.2-14.6) | >= -6 dB (stretch 0) | as phase_rms | same |
 | op1db | -6.86 dBm (tt -6.12/-6.27, ss -6.73/-6.86, ff -5.74/-6.47 at -20/85 C) | >= -8 dBm | every corner, -20 and 85 C, lower of the two bounding pairs | `signoff sim signoff/phaser.toml p1db --corner C` (C = tt, ss, ff) |
 | drv_phase | 0.88 deg (0.62-0.88); range 3.20-3.32 dB, largest step 0.54 dB, monotonic | <= 4 deg | every corner, -20 and 85 C | `signoff sim signoff/phaser.toml drvphase --corner C` |
 | wake | 78.8 ns (tt 61.6/63.6, ss 77.5/78.8, ff 44.8/46.0) | <= 250 ns | every corner, -20 and 85 C | `signoff sim signoff/phaser.toml wake --corner C` |
@@ -44,8 +44,8 @@ headroom row, which is the project's own (DR-4).
 | headroom (project) | 55.6 mV (tt 95.4, ss 55.6, ff 81.8) | >= 50 mV | every corner; 1.62/1.98 V x -20/85 C; drv 7 and drv 0, quiet and full swing | `signoff sim signoff/phaser.toml headroom --corner C` |
 | model_agreement, ctrl_bench, ctrl_setup_slack, ctrl_hold_slack, ctrl_drc | not built yet | | | listed in `signoff/pending` |
 
-The trim rows at ss and ff and the faults are run by `make check`; their figures are
-in `build/signoff/phaser/spec/table.md` after it. The per-state table of a run (phase
+`make check` runs every row at every corner and the four planted faults (all caught);
+its table is `build/signoff/phaser/spec/table.md`. The per-state table of a run (phase
 and gain error of each of the 64 states, untrimmed beside trimmed) is written by the
 trim bench to `results.md` in its run folder; `make trim` prints it.
 
