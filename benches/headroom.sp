@@ -51,9 +51,7 @@ set devs = ( xvm.xmip1.msky130_fd_pr__nfet_01v8 xvm.xmip2.msky130_fd_pr__nfet_01
 + xbias.xrd2a.msky130_fd_pr__nfet_01v8 xbias.xrd2b.msky130_fd_pr__nfet_01v8
 + xbias.xpcm.msky130_fd_pr__pfet_01v8 xbias.xrcm.msky130_fd_pr__nfet_01v8 )
 set devs0 = ( $devs xdrv.xmda.msky130_fd_pr__nfet_01v8 xdrv.xmdb.msky130_fd_pr__nfet_01v8 )
-op
-let vdc = v(vdd)
-set vsup = $&vdc
+* the running worst lives in the const plot, which `destroy all` keeps
 setplot const
 let worst = 10
 set worstdev = none
