@@ -16,7 +16,7 @@ README's results table with the command that made them.
 | DR-5 trim could not tell a stale or wrong-condition record | benches/trim.tcl: `destroy all` before each analysis, read-backs (temper, v(vdd), DAC side currents, sequence number) on every record from the analysis's own operating point, counts checked, canary; tests/trim.test stale-1..3, records-7..11; fault `trim_skip_readback` | closed: tests pass; the fault is caught by `make test` (`make check`, faults); the canary held in every trim run of `make check` |
 | DR-6 phases picked at drv 4 but used elsewhere | 128 codes re-measured at their predicted driver codes before the phase pick; tests/trim.test known-1..3 and dr6-1 (per-driver-code phase offset) | closed: known-answer and dr6-1 tests pass (picking at drv 4 changes 48 of 64 states in the synthetic case) |
 | DR-7 wake figure could hide overshoot or a slow tail | benches/wake_post.tcl: end of the last cycle outside 0.5 dB / 3 deg, printed only when 800-900 and 900-1000 ns agree and the power-down point held every gate and vcm at vss; en low pulls vcm to vss (cells/bias.sp); fault `wake_slow_bias_pole` must fail row wake | closed: wake met at every corner (78.8 ns worst); the planted slow pole fails the wake row (`make check`, faults 4 of 4 caught); at tt it left the 800-900 and 900-1000 ns windows 1.3-1.9 dB apart, so no figure is printed (one `signoff sim` run on a patched copy of an earlier bias) |
-| DR-8 bias could not wake in budget | one reference branch per block switched by en (cells/bias.sp), 200 uA on the 4.9 pF stage-2 gate net; row wake at every corner | met: wake 44.8-78.8 ns over the corners (design line 100 ns at tt, 200 ns every corner) |
+| DR-8 bias could not wake in budget | one reference branch per block switched by en (cells/bias.sp), 200 uA on the stage-2 gate net (several pF); row wake at every corner | met: wake 44.8-78.8 ns over the corners (design line 100 ns at tt, 200 ns every corner) |
 | DR-9 binary 3-bit array can't span 4 dB in 0.6 dB steps | equal-ratio legs with two AND legs (cells/driver.sp); bench drvphase prints range_db, step_max_db, step_min_db | met: range 3.20-3.32 dB (at least 3 dB and vm_core span 0.53 dB + 1 dB), steps 0.40-0.54 dB, monotonic at every corner |
 | DR-10 driver phase spread set at the vm_core output | stage 1 with cross-coupled neutralising capacitors, unused array current to a dump pair on the load (fixed load current and CM); row drv_phase | met: spread 0.62-0.88 deg at every corner; stage-1 input capacitance changes 1.4 fF a side (block bench blk_driver) |
 | DR-11 Tcl accepts garbled numbers | tcl/trim.tcl reads every field against `^(0\|[1-9][0-9]*)$`; tests/trim.test garbled-1..13, records-3; fault `trim_leading_zero` | closed: tests pass; the fault is caught by `make test` |
