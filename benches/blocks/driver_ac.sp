@@ -9,7 +9,8 @@
 
 
 Vdd vdd 0 {vdd}
-* reference devices (the bias block's contract): 4 fingers of 4/0.5, 100 uA each
+* reference devices (the bias block's contract), 100 uA each: vbn_d1 4 fingers of 4/0.5,
+* vbn_d2 4 fingers of 4/0.35 (as the stage-2 tail)
 XMR1 vbn_d1 vbn_d1 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 Ir1 0 vbn_d1 100u
 XMR2 vbn_d2 vbn_d2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
