@@ -1,13 +1,28 @@
-* Fixture shared by the channel decks (architecture section 2): supply, reference,
-* ports and the channel itself. Each deck adds its own source, codes and enable.
 Vdd vdd 0 {vdd}
-* reference current from its own source into the pin, never from vdd (DR-12)
+
+* reference from its own source, never from vdd
 Iref 0 iref 50u
-* 100 ohm differential source: EMF between sp and sn, 50 ohm in each leg, no DC
+
+* 100 ohm differential source, no DC
 Rsp sp rf_inp 50
 Rsn sn rf_inn 50
-* next stage: 100 ohm in parallel with 200 fF, both between the outputs
+
+* next stage
 Rload rf_outp rf_outn 100
 Cload rf_outp rf_outn 200f
-Xchan rf_inp rf_inn rf_outp rf_outn vm6 vm5 vm4 vm3 vm2 vm1 vm0 drv2 drv1 drv0 en iref vdd 0
-+ phaser_channel
+
+* logic inputs: each deck's source reaches its pin through a CMOS driver's 1 kohm
+Ren en pen 1k
+Rvm6 vm6 pvm6 1k
+Rvm5 vm5 pvm5 1k
+Rvm4 vm4 pvm4 1k
+Rvm3 vm3 pvm3 1k
+Rvm2 vm2 pvm2 1k
+Rvm1 vm1 pvm1 1k
+Rvm0 vm0 pvm0 1k
+Rdrv2 drv2 pdrv2 1k
+Rdrv1 drv1 pdrv1 1k
+Rdrv0 drv0 pdrv0 1k
+
+Xchan rf_inp rf_inn rf_outp rf_outn pvm6 pvm5 pvm4 pvm3 pvm2 pvm1 pvm0 pdrv2 pdrv1 pdrv0 pen
++ iref vdd 0 phaser_channel

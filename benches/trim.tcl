@@ -1,29 +1,14 @@
-# benches/trim.tcl - trim command bench (architecture section 5, steps 1-6).
-#
-# Run from the project root: tclsh benches/trim.tcl
-# Environment (set by signoff): SIGNOFF_HEADER (model header: .temp, .param vdd, seed,
-# mismatch switch), SIGNOFF_NETLIST (leaf cells ppf, vm_core, driver, bias),
-# SIGNOFF_DIR (all files go here), SIGNOFF_VDD, SIGNOFF_TEMP (apply condition),
-# SIGNOFF_CORNER, SIGNOFF_SEED (empty without mismatch).
-#
-# One ngspice process in pipe mode (ngspice -p), one thread. Each measurement alters
-# the code sources and a sequence source, destroys every plot, runs one .ac at 2.40,
-# 2.44 and 2.48 GHz (keepopinfo keeps its operating point as plot op1), and prints the
-# S21 values and the read-backs, ended by an echoed sentinel. Build at 1.8 V, 27 C
-# (`.temp 27` after the header); apply at SIGNOFF_VDD, SIGNOFF_TEMP by `option temp`
-# and `alter`, proved by the read-backs. Prints phase_rms_deg, gain_rms_db, s21_db and
-# the untrimmed figures; writes table.txt, records.txt, results.md and ngspice.log
-# in SIGNOFF_DIR. Any failed simulation, read-back or count exits non-zero.
-
-# DAC side-current read-backs: ngspice expressions on the operating point (one list;
-# edit here when the cells change). ii: I side, iq: Q side.
-set probes {
-    ii {@m.xchan.xvm.xsip.msky130_fd_pr__nfet_01v8[id] + @m.xchan.xvm.xsin.msky130_fd_pr__nfet_01v8[id]}
-    iq {@m.xchan.xvm.xsqp.msky130_fd_pr__nfet_01v8[id] + @m.xchan.xvm.xsqn.msky130_fd_pr__nfet_01v8[id]}
+# The DAC side currents are read back through the sign switches, which are found in
+# vm_core by the nets they join: an extracted core renumbers its devices but keeps the
+# schematic's net names. I side: tip and tin to si; Q side: tqp and tqn to sq.
+set sign_switches {
+    ii {{vm6b tip si} {vm6 tin si}}
+    iq {{vm5b tqp sq} {vm5 tqn sq}}
 }
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl trim.tcl]
+source [file join $root tcl netlist.tcl]
 
 set build_temp 27.0
 set build_vdd 1.8
@@ -104,6 +89,28 @@ proc stop_sim {} {
         puts $f [join $sim(last) \n]
         close $f
     }
+}
+
+# ngspice expressions for the two side currents, from the vm_core of the netlist.
+proc side_probes {netlist} {
+    global sign_switches
+    set model sky130_fd_pr__nfet_01v8
+    if {[catch {netlist::elements $netlist vm_core} elements]} { fail $elements }
+    set probes [dict create]
+    dict for {side switches} $sign_switches {
+        set terms {}
+        foreach sw $switches {
+            lassign $sw gate a b
+            set found [netlist::mos_between $elements $model $gate $a $b]
+            if {![llength $found]} { fail "no $model gated by $gate between $a and $b in vm_core of $netlist" }
+            foreach x $found {
+                lassign $x name sign
+                lappend terms [expr {$sign < 0 ? "-" : "+"}] [netlist::probe xchan.xvm $name $model id]
+            }
+        }
+        dict set probes $side "0 [join $terms]"
+    }
+    return $probes
 }
 
 # One measurement: code, drv at logic high $hi; the sequence source carries seq.
@@ -205,7 +212,7 @@ proc plain_number {s what} {
 # ---- main --------------------------------------------------------------------------
 
 proc main {} {
-    global root build_temp build_vdd seqno records_file sim
+    global root build_temp build_vdd seqno records_file sim probes
     set header [file normalize [getenv SIGNOFF_HEADER]]
     set netlist [file normalize [getenv SIGNOFF_NETLIST]]
     set dir [file normalize [getenv SIGNOFF_DIR]]
@@ -228,6 +235,7 @@ proc main {} {
         }
     }
     close $fh
+    set probes [side_probes $netlist]
 
     set t0 [clock milliseconds]
     set deck [file join $dir trim.sp]
@@ -238,7 +246,7 @@ proc main {} {
 .temp 27
 .include $netlist
 .include [file join $root cells phaser_channel.sp]
-Xchan rf_inp rf_inn rf_outp rf_outn vm6 vm5 vm4 vm3 vm2 vm1 vm0 drv2 drv1 drv0 en iref vdd 0 phaser_channel
+Xchan rf_inp rf_inn rf_outp rf_outn pvm6 pvm5 pvm4 pvm3 pvm2 pvm1 pvm0 pdrv2 pdrv1 pdrv0 pen iref vdd 0 phaser_channel
 Vdd vdd 0 1.8
 Ven en 0 1.8
 Iref 0 iref 50u
@@ -252,6 +260,18 @@ Vvm0 vm0 0 0
 Vdrv2 drv2 0 0
 Vdrv1 drv1 0 0
 Vdrv0 drv0 0 0
+* logic inputs through a CMOS driver's 1 kohm
+Ren en pen 1k
+Rvm6 vm6 pvm6 1k
+Rvm5 vm5 pvm5 1k
+Rvm4 vm4 pvm4 1k
+Rvm3 vm3 pvm3 1k
+Rvm2 vm2 pvm2 1k
+Rvm1 vm1 pvm1 1k
+Rvm0 vm0 pvm0 1k
+Rdrv2 drv2 pdrv2 1k
+Rdrv1 drv1 pdrv1 1k
+Rdrv0 drv0 pdrv0 1k
 * 100 ohm differential source, EMF vs = 1 (AC only), 50 ohm each leg; each half is
 * referred to ground, so the AC-coupled inputs keep a DC path
 Vsp sp 0 dc 0 ac 0.5
@@ -277,7 +297,6 @@ Vseq seq 0 0
     set seqno 0
     cd $dir
     start_sim $deck
-    global probes
     set saves {v(rf_outp) v(rf_outn) v(seq) v(tmp) v(vdd)}
     dict for {k e} $probes {
         foreach v [regexp -all -inline {@[A-Za-z0-9_.]+\[[A-Za-z0-9_]+\]} $e] { lappend saves $v }
@@ -348,6 +367,9 @@ Vseq seq 0 0
     }
     puts $f [format "\nWorst of the three frequencies at %s V, %s C: phase RMS %.3f deg (untrimmed %.3f), gain RMS %.3f dB (untrimmed %.3f), levelled S21 %.3f dB.\n" \
         $vdd $temp [dict get $fig phase_rms] [dict get $figu phase_rms] [dict get $fig gain_rms] [dict get $figu gain_rms] [dict get $fig s21]]
+    set used [dict create]
+    dict for {i e} $table { dict incr used [lindex $e 1] }
+    puts $f "States at each driver code: [join [lmap d {0 1 2 3 4 5 6 7} {format "drv %d: %d" $d [expr {[dict exists $used $d] ? [dict get $used $d] : 0}]}] {, }].\n"
     puts $f "| State | vm | drv | phase error 2.44 GHz (deg) | gain error 2.44 GHz (dB) | untrimmed vm | untrimmed phase error (deg) |"
     puts $f "|---|---|---|---|---|---|---|"
     set pe [dict get $fig 244 perr]
