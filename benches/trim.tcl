@@ -156,7 +156,7 @@ proc measure_one {seq code drv hi} {
     return $rec
 }
 
-# Measure a batch of {code drv} pairs at a condition and check it (DR-5).
+# Measure a batch of {code drv} pairs at a condition and check it .
 # cond: temp vdd hi; itot: expected DAC total, or "" to take the batch median.
 proc batch {step pairs cond itot} {
     global seqno records_file

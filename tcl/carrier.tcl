@@ -1,7 +1,4 @@
-# carrier.tcl: reading ngspice wrdata files and demodulating a carrier cycle by cycle.
-# Used by the posts of the transient benches (wake, p1db). The decks write their
-# vectors on a grid of exactly npc points a carrier cycle, starting at t = 0.
-
+# The decks write their vectors on a grid of exactly npc points a carrier cycle, from t = 0.
 namespace eval carrier {}
 
 # Stop the post with a reason and no figure, so the row that needs it fails.

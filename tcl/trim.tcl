@@ -1,20 +1,12 @@
-# trim.tcl - the phaser trim as pure procedures (architecture section 5, steps 2-6).
-#
-# No simulation here: benches/trim.tcl measures and feeds records in; tests/trim.test
-# feeds synthetic records. A record is a dict:
-#   request:   seq (sequence number of the request), code (vm, 0..127), drv (0..7)
-#   read-back: rseq (the sequence source read back), temp (C, from a temper B-source),
-#              vdd (V), ii, iq (I-side and Q-side DAC currents, A),
-#              g240 p240 g244 p244 g248 p248 (gain dB, phase deg at 2.40/2.44/2.48 GHz)
-# Every pick breaks ties towards the lower code (or lower driver code) and does not depend
-# on the order of the records.
-
 namespace eval trim {
     variable step 5.625          ;# degrees between states (360/64)
     variable nstates 64
     variable refcode 31          ;# +I, a = 31: the reference code c0
     variable eps 1e-9            ;# distances closer than this are equal (ties)
     variable freqs {240 244 248} ;# record keys: 2.40, 2.44, 2.48 GHz
+    # a record is a dict: the request (seq code drv) and its read-backs, the sequence
+    # number, temperature (C), v(vdd), the I- and Q-side DAC currents (A), then gain (dB)
+    # and phase (deg) at each frequency
     variable rbfields {rseq temp vdd ii iq g240 p240 g244 p244 g248 p248}
     variable tol_temp 0.01       ;# C, read-back against the condition
     variable tol_vdd 0.001       ;# V
@@ -23,6 +15,9 @@ namespace eval trim {
     variable tol_canary_deg 0.01
     variable tol_canary_db 0.001
 }
+
+# Every pick below breaks ties towards the lower code (or driver code) and does not
+# depend on the order of the records.
 
 # Wrap an angle in degrees into (-180, 180].
 proc trim::wrap {x} {
@@ -36,7 +31,7 @@ proc trim::wrap {x} {
 }
 
 # A plain decimal integer: Tcl reads 031 as octal and 0x1f as hex, so no
-# `string is integer` and no expr before this test (DR-11).
+# `string is integer` and no expr before this test.
 proc trim::is_decimal {s} {
     return [regexp {^(0|[1-9][0-9]*)$} $s]
 }
@@ -290,7 +285,7 @@ proc trim::read_table {path} {
     return [parse_table $text $path]
 }
 
-# DR-5: check a batch of records against its requests and condition.
+# Check a batch of records against its requests and condition.
 # requests: list of {seq code drv} in the order they were sent; cond: dict with
 # temp (C), vdd (V), itot (expected DAC total, A). Rejects (error naming the record):
 # a field that is not a finite number, a count that differs, a request missing or

@@ -1,7 +1,3 @@
-# all.tcl - run every tests/*.test in its own tclsh; print the output of a file that
-# fails and one summary line; exit non-zero when any test fails or a file does not
-# finish. Run from anywhere: tclsh tests/all.tcl
-
 set dir [file dirname [file normalize [info script]]]
 set total 0
 set passed 0

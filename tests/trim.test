@@ -1,104 +1,9 @@
-# trim.test - tests of tcl/trim.tcl on synthetic records (architecture section 5).
-# Pure Tcl: no simulator. Run: tclsh tests/trim.test (or tclsh tests/all.tcl).
-
 package require tcltest 2
 namespace import ::tcltest::*
-source [file join [file dirname [file normalize [info script]]] .. tcl trim.tcl]
-
-# ---- synthetic channel -------------------------------------------------------------
-# Each code c has a base phase beta(c) and base gain gamma(c); measured at driver code d
-# it reads phase beta + theta(d) and gain gamma + (d - 4) dB. theta(d) is a per-driver-code
-# phase offset (DR-6). The 128 codes split into 64 intended codes c_i = (37 i + 31) mod 128
-# (state 0 -> code 31) and 64 decoys e_i = c_i xor 64. At its own levelling driver code,
-# c_i sits within 0.25 deg of phi0 + 5.625 i and e_i 1.2 deg off; the decoys level at
-# drv 4, the intended codes at drv 7 - k_i with k_i = 3i mod 8. So the known table is
-# state i -> {c_i, 7 - k_i}. Measured at drv 4, an intended code is off by up to 4 deg and
-# the decoy wins: picking at drv 4 gives a different, worse table.
-namespace eval synth {
-    variable theta {-4.0 -2.5 -1.5 -0.5 0.0 0.75 1.75 3.0}
-    variable itot 3.1e-3
-}
-
-proc synth::build {phi0} {
-    variable theta
-    variable beta
-    variable gamma
-    variable expect
-    array unset beta
-    array unset gamma
-    set expect [dict create]
-    for {set i 0} {$i < 64} {incr i} {
-        set c [expr {(37 * $i + 31) % 128}]
-        set e [expr {$c ^ 64}]
-        set k [expr {(3 * $i) % 8}]
-        set eps [expr {$i == 0 ? 0.0 : 0.125 * ((7 * $i) % 5 - 2)}]
-        set d [expr {7 - $k}]
-        set beta($c) [expr {$phi0 + 5.625 * $i + $eps - [lindex $theta $d]}]
-        set beta($e) [expr {$phi0 + 5.625 * $i + (($i % 2) ? 1.2 : -1.2) - [lindex $theta 4]}]
-        foreach x [list $c $e] kk [list $k 3] {
-            set eta [expr {$x == 31 ? 0.0 : 0.05 + 0.2 * (($x * 13) % 7) / 6.0}]
-            set gamma($x) [expr {-2.0 + $kk + $eta}]
-        }
-        dict set expect $i [list $c $d]
-    }
-    return $expect
-}
-
-# A record as the bench makes it, with correct read-backs at 27 C, 1.8 V.
-proc synth::rec {seq c d} {
-    variable theta
-    variable beta
-    variable gamma
-    variable itot
-    set a [expr {$c & 31}]
-    set p [expr {$beta($c) + [lindex $theta $d]}]
-    set g [expr {$gamma($c) + $d - 4}]
-    return [dict create seq $seq code $c drv $d rseq $seq temp 27.0 vdd 1.8 \
-        ii [expr {$itot * $a / 31.0}] iq [expr {$itot * (31 - $a) / 31.0}] \
-        g240 [expr {$g + 0.1}] p240 [trim::wrap [expr {$p - 2.0}]] \
-        g244 $g p244 [trim::wrap $p] \
-        g248 [expr {$g - 0.1 + 0.01 * ($c % 3)}] p248 [trim::wrap [expr {$p + 2.0 + 0.05 * ($c % 4)}]]]
-}
-
-proc synth::recs {pairs} {
-    set out {}
-    set s 0
-    foreach p $pairs { lappend out [rec [incr s] {*}$p] }
-    return $out
-}
-
-# The whole procedure (steps 2-4) on the synthetic channel; order: identity or reverse.
-proc synth::run {{order identity} {atdrv4 0}} {
-    set pairs {}
-    for {set c 0} {$c < 128} {incr c} { lappend pairs [list $c 4] }
-    set rec4 [recs $pairs]
-    set pairs {}
-    for {set d 0} {$d < 8} {incr d} { lappend pairs [list 31 $d] }
-    set rec31 [recs $pairs]
-    if {$order eq "reverse"} { set rec4 [lreverse $rec4]; set rec31 [lreverse $rec31] }
-    set pred [trim::predict $rec4 $rec31]
-    set pairs {}
-    for {set c 0} {$c < 128} {incr c} {
-        lappend pairs [list $c [expr {$atdrv4 ? 4 : [dict get $pred $c]}]]
-    }
-    set recp [recs $pairs]
-    if {$order eq "reverse"} { set recp [lreverse $recp] }
-    set pmap [trim::phase_pick $recp]
-    set pairs {}
-    foreach c [lsort -integer -unique [dict values $pmap]] {
-        for {set d 0} {$d < 8} {incr d} { lappend pairs [list $c $d] }
-    }
-    set recg [recs $pairs]
-    if {$order eq "reverse"} { set recg [lreverse $recg] }
-    return [list $pred [trim::gain_pick $pmap $recg]]
-}
-
-# Phase RMS (deg) of a table on the synthetic channel at 2.44 GHz.
-proc synth::phase_rms {table} {
-    set pairs {}
-    dict for {i e} $table { lappend pairs $e }
-    return [dict get [trim::figures $table [recs [lsort -unique $pairs]]] 244 phase_rms]
-}
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl trim.tcl]
+source [file join $here cases synthetic.tcl]
+source [file join $here cases make_tables.tcl]
 
 # Minimal records for the pick tests: code, drv and 2.44 GHz gain and phase only.
 proc mini {code drv g p} {
@@ -135,7 +40,7 @@ test known-2 {levelling prediction of the synthetic channel: drv = 7 - k} -body 
     list [dict get $pred 31] [dict get $pred [expr {31 ^ 64}]] [dict get $pred 68] [dict get $pred 105]
 } -result {7 4 4 1}
 
-test dr6-1 {picking at drv 4 gives a different, worse table (DR-6)} -body {
+test dr6-1 {picking at drv 4 gives a different, worse table} -body {
     set expect [synth::build 10.0]
     lassign [synth::run identity 1] pred wrong
     set ndiff 0
@@ -222,22 +127,9 @@ test tie-5 {prediction: equal distance -> lower drv, both orders} -body {
 
 # ---- table write and strict read ------------------------------------------------------
 
-proc goodtable {} {
-    set t [dict create]
-    for {set i 0} {$i < 64} {incr i} { dict set t $i [list [expr {(37 * $i + 31) % 128}] [expr {$i % 8}]] }
-    return $t
-}
+proc goodtable {} { return [cases::good_table] }
 
-# The good table's text with line n (1 = header) replaced by $new ("" deletes it).
-proc garble {n new} {
-    set lines [split [trim::table_text [goodtable] tt 7] \n]
-    if {$new eq "DELETE"} {
-        set lines [lreplace $lines [expr {$n - 1}] [expr {$n - 1}]]
-    } else {
-        lset lines [expr {$n - 1}] $new
-    }
-    return [join $lines \n]
-}
+proc case {name} { return [file join $::here cases tables $name.txt] }
 
 test table-1 {write then read gives the table, corner and seed back} -setup {
     close [file tempfile path trim_table.txt]
@@ -249,67 +141,77 @@ test table-1 {write then read gives the table, corner and seed back} -setup {
     file delete $path
 } -result {1 ss none}
 
+test cases-1 {the table cases on disk are the ones make_tables.tcl writes} -body {
+    set stale {}
+    dict for {name text} [cases::tables] {
+        set f [open [case $name]]
+        if {[read $f] ne $text} { lappend stale $name }
+        close $f
+    }
+    set stale
+} -result {}
+
 test table-2 {table text: header without a date, then state vm drv} -body {
     lrange [split [trim::table_text [goodtable] tt 3] \n] 0 2
 } -result {{# guidebeam_phaser trim table corner tt seed 3} {0 31 0} {1 68 1}}
 
 test garbled-1 {short table fails naming the line} -body {
-    trim::parse_table [garble 65 DELETE]
+    trim::read_table [case short]
 } -returnCodes error -match glob -result {*line 64:*63 entries*}
 
 test garbled-2 {duplicate state fails naming the line} -body {
-    trim::parse_table [garble 12 "9 4 2"]
+    trim::read_table [case duplicate_state]
 } -returnCodes error -match glob -result {*line 12: state 9 given twice: '9 4 2'}
 
 test garbled-3 {state out of range} -body {
-    trim::parse_table [garble 12 "64 4 2"]
+    trim::read_table [case state_range]
 } -returnCodes error -match glob -result {*line 12: state out of range*'64 4 2'}
 
 test garbled-4 {vm out of range} -body {
-    trim::parse_table [garble 30 "28 128 2"]
+    trim::read_table [case vm_range]
 } -returnCodes error -match glob -result {*line 30: vm out of range*'28 128 2'}
 
 test garbled-5 {drv out of range} -body {
-    trim::parse_table [garble 30 "28 100 8"]
+    trim::read_table [case drv_range]
 } -returnCodes error -match glob -result {*line 30: drv out of range*'28 100 8'}
 
 test garbled-6 {leading zero (031, octal to Tcl) fails} -body {
-    trim::parse_table [garble 2 "0 031 0"]
+    trim::read_table [case octal_vm]
 } -returnCodes error -match glob -result {*line 2: vm is not a plain decimal: '0 031 0'}
 
 test garbled-7 {hex (0x1f) fails} -body {
-    trim::parse_table [garble 2 "0 0x1f 0"]
+    trim::read_table [case hex_vm]
 } -returnCodes error -match glob -result {*line 2: vm is not a plain decimal: '0 0x1f 0'}
 
 test garbled-8 {text fails} -body {
-    trim::parse_table [garble 40 "38 abc 1"]
+    trim::read_table [case text_vm]
 } -returnCodes error -match glob -result {*line 40: vm is not a plain decimal*}
 
 test garbled-9 {NaN fails} -body {
-    trim::parse_table [garble 40 "38 1 NaN"]
+    trim::read_table [case nan_drv]
 } -returnCodes error -match glob -result {*line 40: drv is not a plain decimal*}
 
 test garbled-10 {leading zero in a state and a drv fail too} -body {
-    list [catch {trim::parse_table [garble 3 "01 68 1"]} a] $a \
-        [catch {trim::parse_table [garble 3 "1 68 01"]} b] $b
+    list [catch {trim::read_table [case octal_state]} a] $a \
+        [catch {trim::read_table [case octal_drv]} b] $b
 } -match glob -result {1 {*line 3: state is not a plain decimal*} 1 {*line 3: drv is not a plain decimal*}}
 
 test garbled-11 {sign, blank, extra field, tab fail} -body {
-    lmap l [list "1 +68 1" "" "1 68 1 0" "1\t68 1" "-1 68 1" " 1 68 1"] {
-        catch {trim::parse_table [garble 3 $l]} m
+    lmap name {sign blank extra_field tab negative leading_space} {
+        catch {trim::read_table [case $name]} m
         string match "*line 3:*" $m
     }
 } -result {1 1 1 1 1 1}
 
 test garbled-12 {65 entries fail naming the extra line} -body {
-    trim::parse_table "[trim::table_text [goodtable] tt 7]5 6 7\n"
+    trim::read_table [case extra_entry]
 } -returnCodes error -match glob -result {*line 66: state 5 given twice*}
 
 test garbled-13 {a missing header fails} -body {
-    trim::parse_table [garble 1 "state vm drv"]
+    trim::read_table [case no_header]
 } -returnCodes error -match glob -result {*line 1: not a table header*}
 
-# ---- measurement records (DR-5) ---------------------------------------------------
+# ---- measurement records ---------------------------------------------------
 
 set cond [dict create temp 27 vdd 1.8 itot 3.1e-3]
 
