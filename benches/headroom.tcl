@@ -1,5 +1,6 @@
 # Least Vds - Vdsat of the devices meant to be saturated, at code 31 (all 31 units on the
-# I+ pair), quiet and at full swing, at drv 7 and at drv 0. vm_core's devices are found by
+# I+ pair), quiet and at full swing, at drv 7 and at drv 0. The stage-1 output common mode
+# is read in the quiet part of both runs, to show that the dump pair holds it. vm_core's devices are found by
 # the nets they join, so an extracted core (devices renumbered, nets kept) is probed too;
 # driver and bias stay schematic and are named. Switches, logic and devices without current
 # in the state (the off pairs, the dump pair at drv 7) are left out. ngspice gives vds and
@@ -101,8 +102,12 @@ foreach pass {7 0} list [list $devs $devs0] {
         puts $f "alter vdrv2 dc = 0\nalter vdrv1 dc = 0\nalter vdrv0 dc = 0"
     }
     puts $f "destroy all"
+    puts $f "save v(xchan.xdrv.s1p) v(xchan.xdrv.s1n)"
     foreach d $list { puts $f "save [lindex $d 1] [lindex $d 2]" }
     puts $f "tran 5p 30n 0 5p"
+    puts $f "let s1c = (v(xchan.xdrv.s1p) + v(xchan.xdrv.s1n))/2"
+    puts $f "meas tran s1cm avg s1c from=1n to=4n"
+    puts $f "echo \"s1cm $pass = \$&s1cm\""
     set k 0
     foreach d $list {
         puts $f "let mg = 1000*vecmin([lindex $d 1] - [lindex $d 2])"
@@ -137,5 +142,12 @@ foreach pass {7 0} list [list $devs $devs0] {
         incr k
     }
 }
+foreach pass {7 0} {
+    if {![regexp -line "^s1cm $pass = (\\S+)\\s*\$" $log -> v] || [catch {expr {double($v)}} s1cm($pass)]} {
+        fail "no stage-1 output common mode at drv $pass (see ngspice.log)"
+    }
+}
 puts [format "min_margin_mv = %.2f" [lindex $worst 0]]
+puts [format "s1_cm_drv7_v = %.4f" $s1cm(7)]
+puts [format "s1_cm_shift_mv = %.2f" [expr {1000*($s1cm(0) - $s1cm(7))}]]
 puts "headroom is set by [lindex $worst 1]"
