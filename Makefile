@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/phaser.toml
 TRIMDIR := build/signoff/phaser.sim.trim/spec/trim
 
-.PHONY: trim test check pending
+.PHONY: trim test check pending layout layout-png
 
 trim:
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0
@@ -26,3 +26,9 @@ check: test
 
 pending:
 	@cat signoff/pending
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vm_core.tcl
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/gds/vm_core.gds doc/vm_core_layout.png
