@@ -1,4 +1,5 @@
 drc off
+units internal
 snap internal
 load vm_core
 select top cell
@@ -15,7 +16,18 @@ proc rect {layer x1 y1 x2 y2} {
 proc hwire {layer x1 x2 y w} { rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
 proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
 
-# via1 between a vertical m1 and a horizontal m2; via2 onto a horizontal m2
+# wires named in names, from base up at step
+proc stack {base step names} {
+    set d {}
+    set y $base
+    foreach n $names {
+        dict set d $n $y
+        set y [expr {$y + $step}]
+    }
+    return $d
+}
+
+# vias, m1 running vertically and m2 horizontally
 proc v1 {x y {h 0.26}} {
     rect m1 [expr {$x - 0.13}] [expr {$y - $h / 2 - 0.03}] [expr {$x + 0.13}] [expr {$y + $h / 2 + 0.03}]
     rect m2 [expr {$x - 0.16}] [expr {$y - $h / 2}] [expr {$x + 0.16}] [expr {$y + $h / 2}]
@@ -31,19 +43,19 @@ proc mcon {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# m3 between two m2 wires at x
+# m3 jumper between m2 wires
 proc riser {x y1 y2} {
     v2 $x $y1
     v2 $x $y2
     vwire m3 $x $y1 $y2 0.33
 }
-# m1 from a gate strap or pad at x up or down to an m2 wire at y2
+# gate strap or pad to an m2 wire
 proc gate_riser {x y1 y2 {w 0.17}} {
     vwire m1 $x $y1 $y2 $w
     v1 $x $y2
 }
 
-# kit device with its abutment box centred on (cx, cy), mirrored left-right if flip
+# kit device centred on (cx, cy)
 proc dev {name gen cx cy flip args} {
     box values 0 0 0 0
     magic::gencell sky130::$gen $name {*}$args
@@ -60,10 +72,9 @@ proc nfet {name cx cy s w nf args} {
     dev $name sky130_fd_pr__nfet_01v8 $cx $cy [expr {$s < 0}] w $w nf $nf {*}$args
 }
 
-# l=0.15 device as the kit draws it: strip i at (i - nf/2) 0.48, gate j contacted on top
-# when j is odd and below when even. Odd strips (drain) go to an m2 bar at +w/4, even
-# strips (source) to one at -w/4; the gates close into an m1 loop through a strap on
-# side s, whose x is returned.
+# The kit draws an l=0.15 device with strips at a 0.48 pitch and contacts gate j on top
+# when j is odd, below when even. Odd strips go to an m2 bar at +w/4, even ones to a bar
+# at -w/4, and the gates to an m1 loop closed by a strap on side s.
 proc strips {cx s nf} {
     if {$nf == 1} { return [list [expr {$cx - $s * 0.22}] [expr {$cx + $s * 0.22}]] }
     set xs {}
@@ -99,7 +110,7 @@ proc gate_loop {cx cy s nf w} {
     rect m1 $xi [expr {$cy - $y2}] $xo [expr {$cy + $y2}]
     return [expr {($xi + $xo) / 2.0}]
 }
-# dummy: strips and gates shorted on m1, tied to the guard ring on side s
+# dummy, every terminal on the guard ring
 proc mos_dummy {cx cy s nf w} {
     set xg [gate_loop $cx $cy $s $nf $w]
     set xs [strips $cx $s $nf]
@@ -117,56 +128,65 @@ proc mos_dummy {cx cy s nf w} {
 
 set vss_x1 0.5
 set vss_x2 2.0
-set right_edge 58.8
+set vdd_x 2.8
 
-# unit array: 10 x 6 sites at 2.72 x 5.26, core 8 x 4 inside a ring of dummies
+# unit array: 13 x 5 sites at 2.72 x 5.26, core 11 x 3 inside a ring of dummies; each
+# bit is point-symmetric about the centre site, which is bit 0
 set ux0 4.5
 set uy0 3.0
 set core {
-    {4 3 4 2 2 4 3 4}
-    {4 3 4 1 0 4 3 4}
-    {4 3 4 d 1 4 3 4}
-    {4 3 4 2 2 4 3 4}
+    {4 3 4 2 4 d 4 3 4 3 4}
+    {4 3 4 2 1 0 1 2 4 3 4}
+    {4 3 4 3 4 d 4 2 4 3 4}
 }
+set ncol [expr {[llength [lindex $core 0]] + 2}]
+set nrow [expr {[llength $core] + 2}]
 set bit_dy {0 1.1 1 0.4 2 -0.3 3 -1.0 4 -1.7}
-set trunk_x {4 31.0 3 31.8 2 32.63 1 33.45 0 34.25 vbn 35.05}
-
-# channel E: bit wires between the array and the code switches
-set yE {4 32.7 3 33.5 2 34.3 1 35.1 0 35.9}
-# code switches, I and Q of each bit side by side
-set yc 38.6
-set code_x0 3.5
-# channel D: gate and side wires between code and sign switches
-set yD {vm4 41.3 vm4b 41.9 vm3 42.5 vm3b 43.1 vm2 43.7 vm2b 44.3 vm1 44.9 vm1b 45.5
-        vm0 46.1 vm0b 46.7 sq 47.45 si 48.25 vm5 49.0 vm5b 49.6 vm6 50.2 vm6b 50.8}
-# sign switches
-set ys 56.2
-set sign_x0 6.1
-# channel C: tails
-set yC {tqn 61.7 tqp 62.6 tin 63.5 tip 64.4}
-# pairs
-set yp 68.9
-set pair_x0 3.5
-# channel B: gates and outputs
-set yB {qn 73.3 qp 73.9 in 74.5 ip 75.1 vmn 75.85 vmp 76.65}
-# loads
-set yr 81.75
-set res_x0 14.78
-set vdd_y 87.3
+# bit trunks on code switch sources where they can be, clear of the others
+set trunk_x {4 39.3 1 40.37 3 41.18 0 41.99 2 42.78 vbn 44.3}
 
 proc ux {c} { expr {$::ux0 + $c * 2.72} }
 proc uy {r} { expr {$::uy0 + $r * 5.26} }
+
+# channel E: bits
+set yE [stack [expr {[uy [expr {$nrow - 1}]] + 3.36}] 0.8 {4 3 2 1 0}]
+# code switches
+set yc [expr {[dict get $yE 0] + 2.6}]
+set code_x0 3.5
+# channel D: code gates, sides, sign gates
+set yD [stack [expr {$yc + 2.7}] 0.6 {vm4 vm4b vm3 vm3b vm2 vm2b vm1 vm1b vm0 vm0b}]
+dict set yD sq [expr {[dict get $yD vm0b] + 0.75}]
+dict set yD si [expr {[dict get $yD sq] + 0.8}]
+dict for {n y} [stack [expr {[dict get $yD si] + 0.75}] 0.6 {vm5 vm5b vm6 vm6b}] { dict set yD $n $y }
+# sign switches, inverters on their left
+set ys [expr {[dict get $yD vm6b] + 5.4}]
+set sign_x0 16.4
+set yni [expr {[dict get $yD vm6b] + 1.8}]
+set ypi [expr {$yni + 3.2}]
+# channel C: tails
+set yC [stack [expr {$ys + 5.5}] 0.9 {tqn tqp tin tip}]
+# pairs
+set yp [expr {[dict get $yC tip] + 4.5}]
+set pair_x0 3.5
+# channel B: gates and outputs between vss shields
+set yB {}
+foreach {n dy} {qn 5.0 qp 5.6 in 6.8 ip 7.4 vmn 8.8 vmp 10.4} { dict set yB $n [expr {$yp + $dy}] }
+set shields [lmap dy {4.4 6.2 8.0 11.2} {expr {$yp + $dy}}]
+# loads
+set yr [expr {$yp + 16.15}]
+set res_x0 14.78
+set vdd_y [expr {$yr + 5.55}]
 
 # ---- UNIT SOURCES ----
 
 set first {}
 set low {}
-for {set r 0} {$r < 6} {incr r} {
+for {set r 0} {$r < $nrow} {incr r} {
     set y [uy $r]
-    for {set c 0} {$c < 10} {incr c} {
+    for {set c 0} {$c < $ncol} {incr c} {
         set x [ux $c]
         set k d
-        if {$r >= 1 && $r <= 4 && $c >= 1 && $c <= 8} {
+        if {$r >= 1 && $r < $nrow - 1 && $c >= 1 && $c < $ncol - 1} {
             set k [lindex $core [expr {$r - 1}] [expr {$c - 1}]]
         }
         nfet U${r}_$c $x $y 1 4 2 l 0.5 botc 0
@@ -184,21 +204,21 @@ for {set r 0} {$r < 6} {incr r} {
         }
     }
     # vss bar
-    rect m1 $vss_x1 [expr {$y - 2.525}] [expr {[ux 9] + 1.0}] [expr {$y - 2.3}]
+    rect m1 $vss_x1 [expr {$y - 2.525}] [expr {[ux [expr {$ncol - 1}]] + 1.0}] [expr {$y - 2.3}]
     mcon [expr {[ux 0] - 1.36}] $y
 }
-rect m1 $vss_x1 [expr {[uy 0] - 2.525}] [expr {[ux 0] - 1.1}] [expr {[uy 5] + 2.3}]
+rect m1 $vss_x1 [expr {[uy 0] - 2.525}] [expr {[ux 0] - 1.1}] [expr {[uy [expr {$nrow - 1}]] + 2.3}]
 
 # gate lines, broken at dummies and joined on m2 to the vbn_dac trunk
 set xv [dict get $trunk_x vbn]
-for {set r 1} {$r <= 4} {incr r} {
+for {set r 1} {$r < $nrow - 1} {incr r} {
     set y [uy $r]
     set row [lindex $core [expr {$r - 1}]]
     set gy [expr {$y + 2.12}]
     set start [expr {[ux 1] - 0.625}]
     set vias {}
-    for {set c 2} {$c <= 9} {incr c} {
-        if {$c < 9 && [lindex $row [expr {$c - 1}]] ne "d"} continue
+    for {set c 2} {$c < $ncol} {incr c} {
+        if {$c < $ncol - 1 && [lindex $row [expr {$c - 1}]] ne "d"} continue
         set xe [expr {[ux [expr {$c - 1}]] + 1.36}]
         rect m1 $start [expr {$y + 2.005}] [expr {$xe + 0.16}] [expr {$y + 2.235}]
         v1 $xe $gy
@@ -215,7 +235,7 @@ for {set r 1} {$r <= 4} {incr r} {
         v2 $xt $ty
     }
 }
-vwire m3 $xv [expr {[uy 1] + 2.12}] [expr {[uy 4] + 2.12}] 0.4
+vwire m3 $xv [expr {[uy 1] + 2.12}] [expr {[uy [expr {$nrow - 2}]] + 2.12}] 0.4
 foreach k {0 1 2 3 4} {
     set xt [dict get $trunk_x $k]
     v2 $xt [dict get $yE $k]
@@ -224,69 +244,73 @@ foreach k {0 1 2 3 4} {
 
 # ---- CODE SWITCHES ----
 
+# bit 4's I switch is mirrored so that its gate strap and drain riser clear the inverters
 set x $code_x0
 foreach k {4 3 2 1 0} {
     set nf [expr {1 << $k}]
     set wd [expr {$nf == 1 ? 1.58 : $nf * 0.48 + 1.14}]
     foreach side {i q} {
+        set gate vm$k[expr {$side eq "q" ? "b" : ""}]
         set cx [expr {$x + $wd / 2.0}]
-        nfet C${side}$k $cx $yc 1 2.4 $nf l 0.15
-        set xg [mos_wire $cx $yc 1 $nf 2.4 0.5]
-        set xd $cx
+        set s [expr {$k == 4 && $side eq "i" ? -1 : 1}]
+        nfet C${side}$k $cx $yc $s 2.4 $nf l 0.15
+        set xg [mos_wire $cx $yc $s $nf 2.4 0.5]
+        set xd [expr {$k == 4 && $side eq "i" ? 8.56 : $cx}]
         set xs $cx
         if {$nf == 1} {
             set xd [expr {$cx + 0.22}]
             set xs [expr {$cx - 0.22}]
-            gate_riser $xg [expr {$yc + 1.36}] [dict get $yD vm$k[expr {$side eq "q" ? "b" : ""}]] 0.29
+            gate_riser $xg [expr {$yc + 1.36}] [dict get $yD $gate] 0.29
             rect m1 [expr {$cx - 0.145}] [expr {$yc - 1.66}] [expr {$cx + 0.145}] [expr {$yc - 1.36}]
         } else {
-            gate_riser $xg [expr {$yc + 1.59}] [dict get $yD vm$k[expr {$side eq "q" ? "b" : ""}]]
+            gate_riser $xg [expr {$yc + 1.59}] [dict get $yD $gate]
         }
         riser $xd [expr {$yc + 0.6}] [dict get $yD s$side]
         riser $xs [expr {$yc - 0.6}] [dict get $yE $k]
         dict lappend ends s$side $xd
         dict lappend ends b$k $xs
-        dict lappend ends vm$k[expr {$side eq "q" ? "b" : ""}] $xg
+        dict lappend ends $gate $xg
         set x [expr {$x + $wd}]
     }
 }
-set code_x1 $x
-mcon $code_x0 $yc
-rect m1 $vss_x1 [expr {$yc - 0.145}] [expr {$code_x0 + 0.115}] [expr {$yc + 0.145}]
+mcon $code_x0 [expr {$yc - 1.985}]
+rect m1 $vss_x1 [expr {$yc - 2.13}] [expr {$code_x0 + 0.115}] [expr {$yc - 1.84}]
 foreach k {0 1 2 3 4} { dict lappend ends b$k [dict get $trunk_x $k] }
 
 # ---- INVERTERS ----
 
-set inv_x0 [expr {$code_x1 + 1.0}]
-set ypf [expr {$yc - 3.2}]
+set inv_x0 3.6
 for {set k 0} {$k <= 6} {incr k} {
     set x [expr {$inv_x0 + 0.79 + 1.58 * $k}]
-    nfet IN$k $x $yc 1 0.42 1 l 0.15
-    dev IP$k sky130_fd_pr__pfet_01v8 $x $ypf 0 w 0.84 nf 1 l 0.15
+    nfet IN$k $x $yni 1 0.42 1 l 0.15
+    dev IP$k sky130_fd_pr__pfet_01v8 $x $ypi 0 w 0.84 nf 1 l 0.15
     # sources into the guard rings
-    rect li [expr {$x - 0.875}] [expr {$yc - 0.085}] [expr {$x - 0.135}] [expr {$yc + 0.085}]
-    rect li [expr {$x - 0.875}] [expr {$ypf - 0.085}] [expr {$x - 0.135}] [expr {$ypf + 0.085}]
+    rect li [expr {$x - 0.875}] [expr {$yni - 0.085}] [expr {$x - 0.135}] [expr {$yni + 0.085}]
+    rect li [expr {$x - 0.875}] [expr {$ypi - 0.085}] [expr {$x - 0.135}] [expr {$ypi + 0.085}]
     # gates
-    rect m1 [expr {$x - 0.145}] [expr {$ypf + 0.625}] [expr {$x + 0.145}] [expr {$yc - 0.37}]
-    rect m1 [expr {$x - 0.145}] [expr {$ypf - 0.925}] [expr {$x + 0.145}] [expr {$ypf - 0.625}]
-    gate_riser $x [expr {$yc + 0.37}] [dict get $yD vm$k] 0.29
+    rect m1 [expr {$x - 0.145}] [expr {$yni + 0.37}] [expr {$x + 0.145}] [expr {$ypi - 0.625}]
+    rect m1 [expr {$x - 0.145}] [expr {$ypi + 0.625}] [expr {$x + 0.145}] [expr {$ypi + 0.925}]
+    gate_riser $x [expr {$yni - 0.37}] [dict get $yD vm$k] 0.29
     # drains
-    v1 [expr {$x + 0.22}] $yc
-    v1 [expr {$x + 0.22}] $ypf
-    vwire m2 [expr {$x + 0.22}] $ypf $yc 0.26
-    riser [expr {$x + 0.22}] $yc [dict get $yD vm${k}b]
-    dict lappend ends vm$k $x $right_edge
+    v1 [expr {$x + 0.22}] $yni
+    v1 [expr {$x + 0.22}] $ypi
+    vwire m2 [expr {$x + 0.22}] $yni $ypi 0.26
+    riser [expr {$x + 0.22}] $yni [dict get $yD vm${k}b]
+    dict lappend ends vm$k $x 3.0
     dict lappend ends vm${k}b [expr {$x + 0.22}]
 }
 set inv_x1 [expr {$inv_x0 + 7 * 1.58}]
-rect li $code_x1 [expr {$yc - 0.1}] $inv_x0 [expr {$yc + 0.1}]
-mcon $inv_x1 $ypf
-set vdd_x [expr {$inv_x1 + 0.8}]
-rect m1 [expr {$inv_x1 - 0.115}] [expr {$ypf - 0.145}] $vdd_x [expr {$ypf + 0.145}]
+mcon $inv_x0 $yni
+rect m1 $vss_x1 [expr {$yni - 0.145}] [expr {$inv_x0 + 0.115}] [expr {$yni + 0.145}]
+mcon $inv_x0 $ypi
+rect m1 [expr {$vdd_x - 0.13}] [expr {$ypi - 0.145}] [expr {$inv_x0 + 0.115}] [expr {$ypi + 0.145}]
+# sign switch guard ring to vss through the inverters' ring
+rect li $inv_x1 [expr {$yni - 0.1}] $sign_x0 [expr {$yni + 0.1}]
 
 # ---- SIGN SWITCHES ----
 
-set sign {ip 6b tip si {9.71 7.91} in 6 tin si {14.87 13.57} qp 5b tqp sq {20.03 16.73} qn 5 tqn sq {22.61 25.0}}
+# drain riser on a pair source drop of its own tail, source drop clear of the code drains
+set sign {qp 5b tqp sq {20.03 18.89} qn 5 tqn sq {22.61 25.0} in 6 tin si {29.5 27.5} ip 6b tip si {32.6 32.63}}
 set x [expr {$sign_x0 + 2.49}]
 foreach {name g t src rx} $sign {
     nfet S$name $x $ys 1 8 8 l 0.15
@@ -298,8 +322,6 @@ foreach {name g t src rx} $sign {
     dict lappend ends $src [lindex $rx 1]
     set x [expr {$x + 4.98}]
 }
-mcon $sign_x0 $ys
-rect m1 $vss_x1 [expr {$ys - 0.145}] [expr {$sign_x0 + 0.115}] [expr {$ys + 0.145}]
 
 # ---- PAIRS ----
 
@@ -330,7 +352,7 @@ rect m1 $vss_x1 [expr {$yp - 0.145}] [expr {$pair_x0 + 0.115}] [expr {$yp + 0.14
 
 # ---- LOADS ----
 
-# vmp outside, vmn inside, a dummy at each end
+# vmp outside, vmn inside, a dummy at each end; drops land on pair risers of their net
 set loads {d {} p 20.51 n 25.67 n 27.77 p 32.93 d {}}
 set x [expr {$res_x0 + 1.99}]
 set j 0
@@ -359,10 +381,18 @@ dict lappend ends qp 3.0
 dict lappend ends qn 3.0
 dict lappend ends vmp [expr {$pair_x1 + 0.6}]
 dict lappend ends vmn [expr {$pair_x1 + 0.6}]
+# gate wires of equal length, between vss shields
+set gx [tcl::mathfunc::max {*}[concat {*}[lmap g {ip in qp qn} {dict get $ends $g}]]]
+foreach g {ip in qp qn} { dict lappend ends $g $gx }
+foreach y $shields {
+    hwire m2 1.05 [expr {$pair_x1 + 1.0}] $y 0.3
+    v1 1.25 $y
+}
 foreach {chan wd} {yE 0.4 yD 0.3 yC 0.5 yB 0.3} {
     foreach {net y} [set $chan] {
         set w $wd
-        if {$net in {si sq vmp vmn}} { set w 0.5 }
+        if {$net in {si sq}} { set w 0.5 }
+        if {$net in {vmp vmn}} { set w 0.4 }
         set xs [dict get $ends [expr {$chan eq "yE" ? "b$net" : $net}]]
         hwire m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y $w
     }
@@ -370,8 +400,12 @@ foreach {chan wd} {yE 0.4 yD 0.3 yC 0.5 yB 0.3} {
 
 # supplies
 rect m1 $vss_x1 [expr {[uy 0] - 2.525}] $vss_x2 $yr
-rect m1 [expr {$res_x0 + 3.98}] [expr {$vdd_y - 0.5}] [expr {$vdd_x + 0.8}] [expr {$vdd_y + 0.5}]
-rect m1 $vdd_x [expr {$ypf - 0.145}] [expr {$vdd_x + 0.8}] [expr {$vdd_y + 0.5}]
+rect m1 [expr {$vdd_x - 0.2}] [expr {$vdd_y - 0.5}] [expr {$res_x0 + 5 * 3.98 - 0.79}] [expr {$vdd_y + 0.5}]
+foreach y [list $ypi $vdd_y] {
+    v1 $vdd_x $y
+    v2 $vdd_x $y
+}
+vwire m3 $vdd_x $ypi $vdd_y 0.4
 
 # ---- PORTS ----
 
@@ -390,11 +424,11 @@ foreach net {vmp vmn} {
     incr idx
 }
 foreach net {vm6 vm5 vm4 vm3 vm2 vm1 vm0} {
-    pin $net m2 [expr {$right_edge - 0.1}] [dict get $yD $net] $idx
+    pin $net m2 3.0 [dict get $yD $net] $idx
     incr idx
 }
-pin vbn_dac m3 $xv [expr {[uy 4] + 2.12}] $idx
-pin vdd m1 [expr {$vdd_x + 0.4}] $vdd_y [incr idx]
+pin vbn_dac m3 $xv [expr {[uy [expr {$nrow - 2}]] + 2.12}] $idx
+pin vdd m1 [expr {$vdd_x + 1.0}] $vdd_y [incr idx]
 pin vss m1 [expr {($vss_x1 + $vss_x2) / 2.0}] [uy 0] [incr idx]
 
 select top cell

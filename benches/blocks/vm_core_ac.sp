@@ -51,12 +51,12 @@ foreach c 31 15 16 0 30 1 95 32
   alter v0 dc = $&x0
   op
   let idd=-i(vdd)*1e3
-  let iside=(@m.xdut.xsip.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xsin.msky130_fd_pr__nfet_01v8[id])*1e3
-  let qside=(@m.xdut.xsqp.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xsqn.msky130_fd_pr__nfet_01v8[id])*1e3
+  let vsi=v(xdut.si)
+  let vsq=v(xdut.sq)
   let cm=(v(vmp)+v(vmn))/2
   echo "vm_idd_ma_c$c = $&idd"
-  echo "vm_i_side_ma_c$c = $&iside"
-  echo "vm_q_side_ma_c$c = $&qside"
+  echo "vm_si_v_c$c = $&vsi"
+  echo "vm_sq_v_c$c = $&vsq"
   echo "vm_out_cm_v_c$c = $&cm"
   destroy all
   ac lin 1 2.44e9 2.44e9
