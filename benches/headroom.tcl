@@ -36,7 +36,7 @@ proc named_probes {path list} {
     foreach d $list {
         lassign $d name kind
         lappend out [list "$path.$name" [netlist::probe xchan.$path $name [kit $kind] vds] \
-            [netlist::probe xchan.$path $name [kit $kind] vdsat]]
+            [netlist::probe xchan.$path $name [kit $kind] vdsat] 1]
     }
     return $out
 }
@@ -52,10 +52,12 @@ proc core_probes {netlist} {
         lassign $g gate a b
         set found [netlist::mos_between $elements $model $gate $a $b]
         if {![llength $found]} { fail "no $model gated by $gate between $a and $b in vm_core of $netlist" }
+        # vds follows the netlist's drain, which an extracted finger may have on either end
         foreach x $found {
-            set name [lindex $x 0]
-            lappend out [list "xvm.$name ($gate, $a-$b)" [netlist::probe xchan.xvm $name $model vds] \
-                [netlist::probe xchan.xvm $name $model vdsat]]
+            lassign $x name sign
+            set vds [netlist::probe xchan.xvm $name $model vds]
+            lappend out [list "xvm.$name ($gate, $a-$b)" $vds \
+                [netlist::probe xchan.xvm $name $model vdsat] $sign]
         }
     }
     return $out
@@ -110,7 +112,8 @@ foreach pass {7 0} list [list $devs $devs0] {
     puts $f "echo \"s1cm $pass = \$&s1cm\""
     set k 0
     foreach d $list {
-        puts $f "let mg = 1000*vecmin([lindex $d 1] - [lindex $d 2])"
+        lassign $d label vds vdsat sign
+        puts $f "let mg = 1000*vecmin([expr {$sign < 0 ? "-" : ""}]$vds - $vdsat)"
         puts $f "echo \"margin $pass $k = \$&mg\""
         incr k
     }

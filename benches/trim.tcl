@@ -103,9 +103,10 @@ proc side_probes {netlist} {
             lassign $sw gate a b
             set found [netlist::mos_between $elements $model $gate $a $b]
             if {![llength $found]} { fail "no $model gated by $gate between $a and $b in vm_core of $netlist" }
+            # ngspice gives id as the channel current whichever of the finger's ends the
+            # netlist calls its drain, so the fingers add as they are
             foreach x $found {
-                lassign $x name sign
-                lappend terms [expr {$sign < 0 ? "-" : "+"}] [netlist::probe xchan.xvm $name $model id]
+                lappend terms + "abs([netlist::probe xchan.xvm [lindex $x 0] $model id])"
             }
         }
         dict set probes $side "0 [join $terms]"
