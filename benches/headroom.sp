@@ -40,7 +40,6 @@ set devs = ( xvm.xmip1.msky130_fd_pr__nfet_01v8 xvm.xmip2.msky130_fd_pr__nfet_01
 + xdrv.xm1a.msky130_fd_pr__nfet_01v8 xdrv.xm1b.msky130_fd_pr__nfet_01v8
 + xdrv.xmt0.msky130_fd_pr__nfet_01v8 xdrv.xmta.msky130_fd_pr__nfet_01v8
 + xdrv.xmtb.msky130_fd_pr__nfet_01v8 xdrv.xmtc.msky130_fd_pr__nfet_01v8
-+ xdrv.xmtd.msky130_fd_pr__nfet_01v8 xdrv.xmte.msky130_fd_pr__nfet_01v8
 + xdrv.xm2a.msky130_fd_pr__nfet_01v8 xdrv.xm2b.msky130_fd_pr__nfet_01v8
 + xdrv.xmt2.msky130_fd_pr__nfet_01v8
 + xbias.xn0.msky130_fd_pr__nfet_01v8 xbias.xn1a.msky130_fd_pr__nfet_01v8
