@@ -18,7 +18,7 @@ proc fail {msg} {
 set named {
     xdrv {
         {xm1a nfet} {xm1b nfet} {xmt0 nfet} {xmta nfet} {xmtb nfet} {xmtc nfet}
-        {xmtd nfet} {xmte nfet} {xm2a nfet} {xm2b nfet} {xmt2 nfet}
+        {xm2a nfet} {xm2b nfet} {xmt2 nfet}
     }
     xbias {
         {xn0 nfet} {xn1a nfet} {xn1b nfet} {xp0 pfet} {xpdac pfet} {xrdac nfet}
