@@ -22,7 +22,11 @@ Cl rf_outp rf_outn 200f
 Vb2 drv2 0 0
 Vb1 drv1 0 0
 Vb0 drv0 0 0
-XDUT vmp vmn rf_outp rf_outn drv2 drv1 drv0 vbn_d1 vbn_d2 vdd 0 driver
+* code inputs through a CMOS driver's 1 kohm
+Rdrv2 drv2 pdrv2 1k
+Rdrv1 drv1 pdrv1 1k
+Rdrv0 drv0 pdrv0 1k
+XDUT vmp vmn rf_outp rf_outn pdrv2 pdrv1 pdrv0 vbn_d1 vbn_d2 vdd 0 driver
 
 .control
 set num_threads=1

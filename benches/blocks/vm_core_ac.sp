@@ -22,7 +22,15 @@ V3 vm3 0 0
 V2 vm2 0 0
 V1 vm1 0 0
 V0 vm0 0 0
-XDUT ip in qp qn vmp vmn vm6 vm5 vm4 vm3 vm2 vm1 vm0 vbn_dac vdd 0 vm_core
+* code inputs through a CMOS driver's 1 kohm
+Rvm6 vm6 pvm6 1k
+Rvm5 vm5 pvm5 1k
+Rvm4 vm4 pvm4 1k
+Rvm3 vm3 pvm3 1k
+Rvm2 vm2 pvm2 1k
+Rvm1 vm1 pvm1 1k
+Rvm0 vm0 pvm0 1k
+XDUT ip in qp qn vmp vmn pvm6 pvm5 pvm4 pvm3 pvm2 pvm1 pvm0 vbn_dac vdd 0 vm_core
 .control
 set num_threads=1
 * read the supply back from an operating point, then drop that plot
