@@ -36,6 +36,22 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   of 36 um and code switches of 1.2 um a unit dropped 85 + 78 mV at full current. Fix:
   switch widths doubled (52 and 45 mV) and vcm raised to 1.40 V.
 
+- **The drawn core's first DRC run failed** (KLayout: 5 min-width, 32 min-spacing and 9
+  min-area errors on metal 1). Causes: a gate strap 0.13 um from a via landing, unused
+  generator gate pads of 0.067 um2 (minimum 0.083), notches beside contact landings, a
+  mirrored dummy whose shorting bar missed strips, and a supply spine that met its stub
+  only at a corner. Fix: each shape moved or widened in layout/vm_core.tcl.
+- **The first drawn core coupled its inputs unevenly.** ip ran beside vmn and coupled
+  5.5 fF to it but 2.7 fF to vmp; the gate wires differed in length (ip 20.3 fF, qn
+  15.5 fF). Fix: vss shields between the gate and output wires, and equal gate wire
+  lengths: each gate-to-output coupling is now 2.62-2.68 fF and each gate wire 20-22 fF.
+- **The extracted outputs carry about 52 fF each, against the 10 fF wire load assumed.**
+  It costs about 0.8 dB of block gain at 2.44 GHz (6.73 dB extracted against 7.52 dB on
+  the schematic at tt) and adds about 10 degrees of lag that every code shares. Cause:
+  about 25 fF is the coupling of the kit devices' full-length source and drain strips to
+  the tail nodes, and 10.6 fF is gate to drain. Kept as drawn: shorter strip metal would
+  add wire resistance that the capacitance-only extraction does not simulate.
+
 ## Driver
 
 - **Stage 2 compresses at about -4.5 dBm, short of the -1 dBm block budget.** Cause:
@@ -52,10 +68,11 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   -2.3 to -4.2 dBm, channel -5.7 to -6.9 dBm.
 - **The array legs in the dump position were nearly in triode** (6 mV) at drv 0, ss,
   1.62 V, 85 C. Cause: the input common mode is vdd - 0.40 V, not 1.55 V. Fix: dump pair
-  widened from 16 to 32 um (about 80 mV).
+  widened from 16 to 32 um (about 80 mV). With the smaller array of the second pass the
+  pair carries at most 42 units and is 20 um, at the stage-1 pair's current density.
 - **A wider stage-2 pair failed headroom.** W=110 raised the gain but left XM2A/B 31 mV
   at full swing (ss, 1.98 V, 85 C), where stage 1 drives one M2 gate to about
-  vdd - 0.12 V. Kept at W=90.
+  vdd - 0.12 V. Kept at W=90 then; 80 um in the second pass (below).
 - **The stage-2 tail had 42 mV of margin with no signal** at ss, 1.62 V, 85 C once the
   headroom bench took the quiet state too (with the tone on, the tail node rises and the
   margin read 82 mV). Cause: the tail node is the stage-1 output CM less Vgs2, lowest
@@ -63,14 +80,36 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   fingers at l=0.5 instead cost the pair 10 mV at 1.98 V and were dropped.
 - **Binary legs gave steps over 0.6 dB.** Cause: the gain goes about as I^0.5-0.6, so
   binary legs make equal current steps and the first steps large; weights alone cap the
-  range near 3.1-3.3 dB (DR-9). Fix: two AND legs (series switches) beside three single
-  legs: 3.54 dB in steps of at most 0.55 dB, monotonic.
+  range near 3.1-3.3 dB. Fix: two AND legs (series switches) beside three single
+  legs: 3.54 dB in steps of at most 0.55 dB, monotonic. The second pass dropped the
+  large range, and with it the AND legs (below).
 - **Stage-1 input capacitance changed 11.6 fF a side across codes** without
-  neutralisation, against 8 fF (DR-10). Cause: the Miller capacitance of Cgd follows the
+  neutralisation, against 8 fF. Cause: the Miller capacitance of Cgd follows the
   gain. Fix: cross-coupled 12.5 fF MIM capacitors: 1.5 fF of change.
 - **The pair thresholds are about 0.8 V.** Cause: body effect (bodies at vss, sources
   at 0.5-0.6 V). It helps the DC-coupled interstage but takes tail headroom: the
   stage-2 tail keeps 77 mV at ss, 1.62 V, 85 C.
+- **A 3.2 dB driver range was mostly unused, and its bottom code set op1db.** The tables
+  picked only drv 6-7 at tt and drv 5-7 at ff, because the vm_core span of the selected
+  states is about 0.5 dB, while drv 0 ran stage 1 at half its current: op1db read
+  -8.07 dBm at ff, 1.62 V, 85 C (stage 1 alone -5.6 dBm, stage 2 -5.0 dBm). Cause: the
+  range was sized for strong states levelling at drv 2-4, which this vm_core does not
+  need. Fix: base 122 units with plain binary legs of 6, 12 and 24 units, so drv 0 keeps
+  74 % of the drv-7 current; the two AND legs and their series switches went. Range
+  1.33-1.52 dB, steps 0.18-0.24 dB, monotonic; op1db -6.72 dBm worst over the 12
+  conditions (schematic core). The base of 134 units first estimated would have put
+  stage 1 at about 4.2 mA, over its 4 mA line.
+- **The smaller array took stage-2 headroom at full swing.** With the stage-2 pair still
+  at 90 um, XM2A kept 48.6 mV at ss, 1.98 V, 85 C, drv 7. Cause: the stage-1 loads carry
+  164 units instead of 176, so on the nearly-off side the stage-2 gate peaks at 1.868 V
+  instead of 1.848 V. R1 at 215 ohm gave 52.0 mV; the pair at 80 um with R1 kept at
+  200 ohm gave 71.4 mV for 0.35 dB of op1db at ff, 1.62 V, 85 C (-6.72 against
+  -6.37 dBm). Fix: the 80 um pair.
+- **Stage-2 compression follows the supply even with fixed references.** With the block
+  bench's 100 uA references stage 2 compresses at -4.75 dBm at 1.62 V and -4.0 dBm at
+  1.98 V (tt). Cause: the l=0.35 tail loses current to channel-length modulation (8.03
+  against 8.69 mA; its Vds is 0.27 V at 1.62 V and 0.56 V at 1.98 V). Open: it is the
+  largest term of op1db at 1.62 V, and stage 2 stays short of its -1 dBm block line.
 
 ## Trim
 
@@ -79,6 +118,19 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   point (`.options keepopinfo`, plot op1) after `destroy all`, so a failed analysis shows
   as a missing vector and stops the run.
 - **`string is double -strict` accepts NaN, Inf and 0x1f, and `expr` reads 027 as
-  octal.** Cause: Tcl's number parsing (DR-11 reaches the measurements too). Fix:
+  octal.** Cause: Tcl's number parsing, which reaches the measurements as well as the table. Fix:
   read-back numbers must match a plain decimal or e-notation pattern, then pass `scan %g`
   and a finite check.
+- **The DAC read-backs and the headroom probes named devices that extraction
+  renumbers.** The first extracted run stopped at step 2a with a DAC total of
+  -2.5e-26 A. Cause: the probes were rebuilt from the sign switches' nets, but a drawn
+  finger may have its drain on either net, and ngspice gives `id` as the channel current
+  whichever end the netlist calls the drain, so signed sums of the fingers cancelled.
+  Fix: the fingers' currents are added as they are (`abs` of each), and the headroom
+  bench takes each finger's vds along its own drain.
+- **One trim run takes about 200 s on the extracted core against 50 s on the
+  schematic.** Cause: the extracted core has 298 MOSFETs (every finger its own device,
+  74 of them dummies) against 67, and each operating point still takes 48-70 Newton
+  iterations; nodesets from a previous point cut iterations by only 12 % because the code
+  inputs change between measurements. Not changed: the run count is set by the trim's
+  steps.
