@@ -43,13 +43,15 @@ set devs = ( xvm.xmip1.msky130_fd_pr__nfet_01v8 xvm.xmip2.msky130_fd_pr__nfet_01
 + xdrv.xmtd.msky130_fd_pr__nfet_01v8 xdrv.xmte.msky130_fd_pr__nfet_01v8
 + xdrv.xm2a.msky130_fd_pr__nfet_01v8 xdrv.xm2b.msky130_fd_pr__nfet_01v8
 + xdrv.xmt2.msky130_fd_pr__nfet_01v8
-+ xbias.xn0.msky130_fd_pr__nfet_01v8 xbias.xn1a.msky130_fd_pr__nfet_01v8
-+ xbias.xn1b.msky130_fd_pr__nfet_01v8 xbias.xp0.msky130_fd_pr__pfet_01v8
++ xbias.xn0.msky130_fd_pr__nfet_01v8 xbias.xn1.msky130_fd_pr__nfet_01v8
++ xbias.xp0.msky130_fd_pr__pfet_01v8
 + xbias.xpdac.msky130_fd_pr__pfet_01v8 xbias.xrdac.msky130_fd_pr__nfet_01v8
 + xbias.xpd1.msky130_fd_pr__pfet_01v8 xbias.xrd1.msky130_fd_pr__nfet_01v8
 + xbias.xpd2a.msky130_fd_pr__pfet_01v8 xbias.xpd2b.msky130_fd_pr__pfet_01v8
 + xbias.xrd2a.msky130_fd_pr__nfet_01v8 xbias.xrd2b.msky130_fd_pr__nfet_01v8
-+ xbias.xpcm.msky130_fd_pr__pfet_01v8 xbias.xrcm.msky130_fd_pr__nfet_01v8 )
++ xbias.xpr.msky130_fd_pr__pfet_01v8 xbias.xms.msky130_fd_pr__nfet_01v8
++ xbias.xng.msky130_fd_pr__nfet_01v8 xbias.xpy.msky130_fd_pr__pfet_01v8
++ xbias.xpo.msky130_fd_pr__pfet_01v8 xbias.xnbl.msky130_fd_pr__nfet_01v8 )
 set devs0 = ( $devs xdrv.xmda.msky130_fd_pr__nfet_01v8 xdrv.xmdb.msky130_fd_pr__nfet_01v8 )
 * the running worst lives in the const plot, which `destroy all` keeps
 setplot const

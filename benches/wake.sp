@@ -1,17 +1,15 @@
 wake: enable edge to settled carrier, whole channel, reference present
-* en rises at 20 ns; the 2.44 GHz carrier (small signal, -19 dBm available) is on from
-* t = 0. The output is written on a grid of 40 points a carrier cycle, for
-* benches/wake_post.tcl, which demodulates each cycle and prints t_wake_ns (DR-7).
-* Before the transient, the power-down operating point is solved on its own and its
-* nets are written to pd_op.txt: a failed operating point stops the run (ngspice error),
-* and the post checks that en low left every mirror gate and vcm at vss.
 .include cells/phaser_channel.sp
 .include benches/fixture.inc
 .param fc = 2.44e9
 .param tc = {1/fc}
+
+* carrier on from t = 0, small signal (-19 dBm available)
 Bsp sp 0 V = 0.05*sin(2*pi*fc*time)
 Bsn sn 0 V = -0.05*sin(2*pi*fc*time)
+* enable edge at 20 ns
 Ven en 0 pwl(0 0 20n 0 20.2n {vdd})
+
 * code 31 at driver code 4
 Vvm6 vm6 0 0
 Vvm5 vm5 0 0
@@ -23,17 +21,22 @@ Vvm0 vm0 0 {vdd}
 Vdrv2 drv2 0 {vdd}
 Vdrv1 drv1 0 0
 Vdrv0 drv0 0 0
+
 .control
 set num_threads=1
+
+* power-down operating point on its own: a failed op stops the run here
 destroy all
 op
 wrdata pd_op.txt v(xchan.vcm) v(xchan.vbn_dac) v(xchan.vbn_d1) v(xchan.vbn_d2) v(vdd)
-destroy all
-save v(rf_outp) v(rf_outn)
+
 * 40 points a carrier cycle: 1/(40*2.44 GHz)
+destroy all
+save v(rf_outp) v(rf_outn) v(xchan.vcm)
 tran 10.245901639p 1000n 0 10.245901639p
-linearize v(rf_outp) v(rf_outn)
+linearize v(rf_outp) v(rf_outn) v(xchan.vcm)
 let vout = v(rf_outp) - v(rf_outn)
 wrdata wake.dat vout
+wrdata vcm.dat v(xchan.vcm)
 .endc
 .end
