@@ -49,7 +49,7 @@ set devs = ( xvm.xmip1.msky130_fd_pr__nfet_01v8 xvm.xmip2.msky130_fd_pr__nfet_01
 + xbias.xpd1.msky130_fd_pr__pfet_01v8 xbias.xrd1.msky130_fd_pr__nfet_01v8
 + xbias.xpd2a.msky130_fd_pr__pfet_01v8 xbias.xpd2b.msky130_fd_pr__pfet_01v8
 + xbias.xrd2a.msky130_fd_pr__nfet_01v8 xbias.xrd2b.msky130_fd_pr__nfet_01v8
-+ xbias.xpr.msky130_fd_pr__pfet_01v8 xbias.xms.msky130_fd_pr__nfet_01v8
++ xbias.xprb.msky130_fd_pr__pfet_01v8 xbias.xms.msky130_fd_pr__nfet_01v8
 + xbias.xng.msky130_fd_pr__nfet_01v8 xbias.xpy.msky130_fd_pr__pfet_01v8
 + xbias.xpo.msky130_fd_pr__pfet_01v8 xbias.xnbl.msky130_fd_pr__nfet_01v8 )
 set devs0 = ( $devs xdrv.xmda.msky130_fd_pr__nfet_01v8 xdrv.xmdb.msky130_fd_pr__nfet_01v8 )

@@ -49,7 +49,7 @@ foreach sup 0 1.98 1.62
   + @m.xchan.xbias.xpd1.msky130_fd_pr__pfet_01v8[id]
   + @m.xchan.xbias.xpd2a.msky130_fd_pr__pfet_01v8[id]
   + @m.xchan.xbias.xpd2b.msky130_fd_pr__pfet_01v8[id]
-  + @m.xchan.xbias.xpr.msky130_fd_pr__pfet_01v8[id]
+  + @m.xchan.xbias.xpra.msky130_fd_pr__pfet_01v8[id]
   + @m.xchan.xbias.xpy.msky130_fd_pr__pfet_01v8[id]
   + @m.xchan.xbias.xpo.msky130_fd_pr__pfet_01v8[id]
   tran 0.5n 1.3u
@@ -63,7 +63,7 @@ foreach sup 0 1.98 1.62
   let icm = abs(@m.xchan.xbias.xms.msky130_fd_pr__nfet_01v8[id])
   let ibias = abs(@m.xchan.xbias.xp0.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xchan.xbias.xpdac.msky130_fd_pr__pfet_01v8[id])
   + + abs(@m.xchan.xbias.xpd1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xchan.xbias.xpd2a.msky130_fd_pr__pfet_01v8[id])
-  + + abs(@m.xchan.xbias.xpd2b.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xchan.xbias.xpr.msky130_fd_pr__pfet_01v8[id])
+  + + abs(@m.xchan.xbias.xpd2b.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xchan.xbias.xpra.msky130_fd_pr__pfet_01v8[id])
   + + abs(@m.xchan.xbias.xpy.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xchan.xbias.xpo.msky130_fd_pr__pfet_01v8[id])
   meas tran adac avg idac from=1000n to=1300n
   meas tran ad1 avg id1 from=1000n to=1300n
