@@ -21,9 +21,9 @@ set named {
         {xm2a nfet} {xm2b nfet} {xmt2 nfet}
     }
     xbias {
-        {xn0 nfet} {xn1a nfet} {xn1b nfet} {xp0 pfet} {xpdac pfet} {xrdac nfet}
-        {xpd1 pfet} {xrd1 nfet} {xpd2a pfet} {xpd2b pfet} {xrd2a nfet} {xrd2b nfet}
-        {xpcm pfet} {xrcm nfet}
+        {xn0 nfet} {xn1 nfet} {xp0 pfet} {xpdac pfet} {xrdac nfet} {xpd1 pfet}
+        {xrd1 nfet} {xpd2a pfet} {xpd2b pfet} {xrd2a nfet} {xrd2b nfet} {xprb pfet}
+        {xms nfet} {xng nfet} {xpy pfet} {xpo pfet} {xnbl nfet}
     }
 }
 # in the tail only at drv 0
