@@ -6,6 +6,9 @@ set sign_switches {
     iq {{vm5b tqp sq} {vm5 tqn sq}}
 }
 
+# nets that no code moves: the bias, the polyphase and the block interfaces
+set fixed_nets {^(xchan\.(xbias|xppf)\.[a-z0-9_.]+|xchan\.(vcm|vbn_dac|vbn_d1|vbn_d2|ip|in|qp|qn|vmp|vmn)|xchan\.xdrv\.(s1p|s1n|t2|vci)|rf_inp|rf_inn|rf_outp|rf_outn)$}
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl trim.tcl]
 source [file join $root tcl netlist.tcl]
@@ -213,7 +216,7 @@ proc plain_number {s what} {
 # ---- main --------------------------------------------------------------------------
 
 proc main {} {
-    global root build_temp build_vdd seqno records_file sim probes
+    global root build_temp build_vdd seqno records_file sim probes fixed_nets
     set header [file normalize [getenv SIGNOFF_HEADER]]
     set netlist [file normalize [getenv SIGNOFF_NETLIST]]
     set dir [file normalize [getenv SIGNOFF_DIR]]
@@ -240,8 +243,7 @@ proc main {} {
 
     set t0 [clock milliseconds]
     set deck [file join $dir trim.sp]
-    set f [open $deck w]
-    puts $f "* guidebeam_phaser trim bench (written by benches/trim.tcl)
+    set text "* guidebeam_phaser trim bench (written by benches/trim.tcl)
 .include $header
 * build condition: 27 C here, 1.8 V in Vdd; the header's .temp is the apply condition
 .temp 27
@@ -286,17 +288,37 @@ Cl rf_outp rf_outn 200f
 Btemp tmp 0 V=temper
 Vseq seq 0 0
 .options keepopinfo
-.end"
-    close $f
+"
     # ngspice reads .spiceinit from its working directory
     set f [open [file join $dir .spiceinit] w]
     puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nset noaskquit"
+    close $f
+    cd $dir
+
+    # Each measurement solves its operating point from scratch, and the vcm regulator
+    # makes Newton fail from zero (gmin stepping, about 270 iterations). Nodesets at the
+    # build condition's values on the nets that no code moves bring that to about 35;
+    # they are released before the point converges, so results do not depend on them.
+    set f [open $deck w]
+    puts $f "$text.end"
+    close $f
+    start_sim $deck
+    set nodesets {}
+    foreach line [sim {op "print all"}] {
+        if {[regexp {^(\S+) = (\S+)\s*$} $line -> name value] && [regexp $fixed_nets $name]
+                && ![catch {trim::real $value $name} v]} {
+            lappend nodesets ".nodeset v($name)=$v"
+        }
+    }
+    stop_sim
+    if {[llength $nodesets] < 20} { fail "only [llength $nodesets] nodesets from the first operating point" }
+    set f [open $deck w]
+    puts $f "$text[join $nodesets \n]\n.end"
     close $f
 
     set records_file [open [file join $dir records.txt] w]
     puts $records_file "# step seq code drv rseq temp vdd ii iq g240 p240 g244 p244 g248 p248 (dB, deg)"
     set seqno 0
-    cd $dir
     start_sim $deck
     set saves {v(rf_outp) v(rf_outn) v(seq) v(tmp) v(vdd)}
     dict for {k e} $probes {

@@ -23,6 +23,40 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   reference device, keeping the mirror ratio. The bias draws about 0.58 mA at tt, over
   its 0.5 mA line but inside the 29 mW design line for the channel.
 
+- **vcm came from about 5.9 kohm, so the vcm network settled with a 31-38 ns time
+  constant** and held the DAC tail nodes in triode until about 100 ns after en. Cause:
+  the replica branch (pair copy on a 5.1 kohm resistor at 100 uA) was the generator. A
+  scaled replica needs 300 uA or more against the 0.5 mA bias line, an NMOS follower
+  needs its gate above vdd, and a PMOS flipped follower breaks at 1.98 V. Fix: a
+  regulator. A sense copy of the pair on a resistor standing for the tail stack is fed
+  18 uA from the reference mirrors, and a gain stage drives a 10:1 PMOS output with
+  25 uA standing current; the loop forces the sense current to the reference, so vcm
+  keeps the replica's tracking. Generator 392-602 ohm, network time constant
+  6.3-11.2 ns, vcm settled 22-37 ns after en at every corner and both supplies.
+- **A 128 fF compensation cap on the regulator's sense node made vcm overshoot** to
+  1.522 V against 1.367 V and settle in 87.9 ns. Cause: the sense node wound up far
+  above its operating point, and only the 25 uA standing current pulls vcm down.
+  Fix: no cap; the ppf's common-mode network is the dominant pole (phase margin
+  64-90 deg, gain margin 28.6-36.3 dB over the 12 conditions, bench `bias_loop`).
+- **The regulator's output device had 22 mV of margin at ss, 1.62 V, 85 C** at w=10.
+  Fix: w=40 with a w=4 diode for the 10:1 ratio (66.8 mV).
+- **The first sense device (w=0.58) put 47 mV of sigma on vcm** (39 mV on the tail
+  node, 20 seeds). Cause: 42 mV sigma of Vt in a 0.58 x 0.15 nfet, and mirror mismatch
+  reaches vcm amplified through I*R (about 4 mV/mV at the feed, 6-9 mV/mV at the
+  master). Fix: sense device w=4.64, its feed as two l=0.8 devices in series, master
+  NMOS at l=2: 14.6 mV on vcm, 11.8 mV on the tail (the replica gave 13.2 and 9.6).
+- **vcm came out 77 mV high with the replica's I*R.** Cause: the sense device's drain
+  is no longer on its gate; at 0.4 V of Vds the short-channel device needs more Vgs.
+  Fix: the resistor retuned (about 30 kohm at 18 uA).
+- **Every reference rose about 9 % from 1.62 to 1.98 V** (vbn_dac 92.96 to 102.10 uA at
+  tt) and tt drew 33.7 mW at 1.98 V. Cause: the output conductance of the l=0.35 PMOS
+  mirrors. Fix: mirrors at l=0.8 and a 50 uA master from a W/L=16, l=2 iref diode, which
+  holds its current with vbp down to 0.32 V: -2.6/+2.1 % over the supply range at every
+  corner. Power at 1.98 V is still 32.5 mW (reported, not binding): power goes with vdd,
+  and the channel's own current sources add about 2 % on top of the references.
+- **The wake post refused its own data** ("vcm.dat ends before 1000 ns"): the last
+  sample lies at 999.99999997 ns. Fix: the guard is 999 ns.
+
 ## vm_core
 
 - **vm_core compressed at -3.5 dBm (output-referred) at code 15** with its output CM at
