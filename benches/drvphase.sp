@@ -1,8 +1,4 @@
 drvphase: driver phase and gain across its eight codes, whole channel, code 31
-* Prints spread_deg (largest phase change across drv 0..7, worst of 2.40/2.44/2.48 GHz),
-* range_db (gain of drv 7 over drv 0 at 2.44 GHz), step_max_db (largest step between
-* neighbouring codes at 2.44 GHz), step_min_db (negative when the gain is not
-* monotonic in the code) and gain_drv0_db, gain_drv7_db. DR-9, DR-10.
 .include cells/phaser_channel.sp
 .include benches/fixture.inc
 * differential EMF vs = 1 (ac), no DC

@@ -1,15 +1,8 @@
-p1db: output 1 dB compression at 2.44 GHz, transistors, the two bounding pairs (DR-3)
-* Pair A: code 31 at drv 0 (strongest vector, least driver current).
-* Pair B: code 15 at drv 7 (a weak vector, most driver current).
-* The available source power steps from -30 to +6 dBm in 2 dB steps of 20 carrier cycles
-* each, in one transient per pair, on a grid of 40 points a cycle. benches/p1db_post.tcl
-* demodulates the last 10 cycles of each step at the carrier and prints op1db_dbm (the lower pair), gain_ss_db, each pair's figure, and
-* each block's output-referred 1 dB point (DR-2).
+p1db: output 1 dB compression at 2.44 GHz, code 31 at drv 0 and code 15 at drv 7
 .include cells/phaser_channel.sp
 .include benches/fixture.inc
 .param fc = 2.44e9
-* EMF amplitude for available power P (dBm) into 100 ohm: sqrt(8*100*1e-3*10^(P/10)),
-* with P = -30 + 2*k dBm during step k = 0..18 (20 cycles each)
+* available power -30 to +6 dBm in 2 dB steps of 20 cycles; EMF = sqrt(8*100*1e-3*10^(P/10))
 Bamp amp 0 V = sqrt(0.8*pow(10, (-30 + 2*min(floor(time*fc/20), 18))/10))
 Bsp sp 0 V = 0.5*v(amp)*sin(2*pi*fc*time)
 Bsn sn 0 V = -0.5*v(amp)*sin(2*pi*fc*time)

@@ -1,29 +1,16 @@
 #!/usr/bin/env tclsh
-# Post-processing of benches/p1db.sp (DR-2, DR-3). Reads p1db_a.dat and p1db_b.dat in
-# $SIGNOFF_DIR: time and value columns of v(ip-in) (vm_core input, I side), v(vmp-vmn)
-# (vm_core output), the driver's stage-1 output and v(rf_outp-rf_outn), on a grid of 40
-# points a carrier cycle; the source steps by 2 dB every 20 cycles from -30 dBm available.
-# For each step the last 10 cycles are demodulated at the carrier.
-#   Channel: S21 (dB) = Pout - Pavailable; the 1 dB point is the output power, dBm into
-#   100 ohm differential, where S21 has fallen 1 dB below its mean over the first three
-#   steps (linear interpolation between steps).
-#   Each block: its own voltage gain (output over input amplitude) against the same
-#   reference; its 1 dB output amplitude is referred to the channel output by the
-#   small-signal gain from that block's output to rf_out.
-# Prints op1db_dbm (the lower pair), op1db_a_dbm, op1db_b_dbm, gain_ss_a_db, gain_ss_b_db
-# and, for each block and pair where it compresses 1 dB inside the sweep,
-# <block>_<pair>_op1db_dbm; a block that does not is named in a text line.
 source [file join [file dirname [info script]] .. tcl carrier.tcl]
 
-set fc 2.44e9
-set npc 40
-set nstep 19
-set cps 20
-set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+namespace eval p1db {
+    variable fc 2.44e9
+    variable npc 40
+    variable nstep 19
+    variable cps 20
+}
 
 # Output level (dB of the output amplitude) where gain(dB) list first falls 1 dB below
 # its small-signal value, interpolated; {} when it never does.
-proc one_db {gains outs} {
+proc p1db::one_db {gains outs} {
     set g0 [expr {([lindex $gains 0] + [lindex $gains 1] + [lindex $gains 2])/3.0}]
     for {set k 1} {$k < [llength $gains]} {incr k} {
         set d1 [expr {$g0 - [lindex $gains $k]}]
@@ -37,52 +24,67 @@ proc one_db {gains outs} {
     return {}
 }
 
-proc db {x} { return [expr {20*log10($x)}] }
+# Each block's gain is its own output over its input amplitude, and its 1 dB output level
+# is referred to rf_out by the small-signal gain from that block's output onward.
 
-set figures {}
-foreach pair {a b} {
-    set rows [carrier::read_rows [file join $dir p1db_$pair.dat] 8]
-    foreach {name col} {vin 1 vvm 3 vs1 5 vout 7} {
-        set amps [carrier::cycles $rows $col $fc $npc]
-        if {[llength $amps] < $nstep*$cps} { carrier::fail "p1db_$pair.dat: [llength $amps] cycles, $nstep*$cps needed" }
-        set lv($name) {}
+proc p1db::db {x} { return [expr {20*log10($x)}] }
+
+proc p1db::main {} {
+    variable fc
+    variable npc
+    variable nstep
+    variable cps
+    global env
+    set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+
+    set figures {}
+    foreach pair {a b} {
+        set rows [carrier::read_rows [file join $dir p1db_$pair.dat] 8]
+        foreach {name col} {vin 1 vvm 3 vs1 5 vout 7} {
+            set amps [carrier::cycles $rows $col $fc $npc]
+            if {[llength $amps] < $nstep*$cps} { carrier::fail "p1db_$pair.dat: [llength $amps] cycles, $nstep*$cps needed" }
+            set lv($name) {}
+            for {set k 0} {$k < $nstep} {incr k} {
+                set c [carrier::mean $amps [expr {$k*$cps + $cps/2}] [expr {$k*$cps + $cps - 1}]]
+                lappend lv($name) [carrier::mag $c]
+            }
+        }
+        # channel
+        set s21 {}
+        set pout {}
         for {set k 0} {$k < $nstep} {incr k} {
-            set c [carrier::mean $amps [expr {$k*$cps + $cps/2}] [expr {$k*$cps + $cps - 1}]]
-            lappend lv($name) [carrier::mag $c]
+            set p [carrier::dbm100 [lindex $lv(vout) $k]]
+            lappend pout $p
+            lappend s21 [expr {$p - (-30 + 2*$k)}]
+        }
+        set op [one_db $s21 $pout]
+        if {$op eq ""} { carrier::fail "pair $pair does not compress 1 dB inside the sweep" }
+        set op1db($pair) $op
+        set gss($pair) [expr {([lindex $s21 0] + [lindex $s21 1] + [lindex $s21 2])/3.0}]
+        # blocks: input, output, referred to rf_out by the small-signal gain after the block
+        foreach {blk in out} {vm_core vin vvm stage1 vvm vs1 stage2 vs1 vout} {
+            set g {}
+            set o {}
+            for {set k 0} {$k < $nstep} {incr k} {
+                lappend g [db [expr {[lindex $lv($out) $k]/[lindex $lv($in) $k]}]]
+                lappend o [db [lindex $lv($out) $k]]
+            }
+            set after [db [expr {[lindex $lv(vout) 0]/[lindex $lv($out) 0]}]]
+            set x [one_db $g $o]
+            if {$x eq ""} {
+                puts "$blk, pair $pair: less than 1 dB of compression inside the sweep"
+            } else {
+                lappend figures ${blk}_${pair}_op1db_dbm [carrier::dbm100 [expr {pow(10, ($x + $after)/20.0)}]]
+            }
         }
     }
-    # channel
-    set s21 {}
-    set pout {}
-    for {set k 0} {$k < $nstep} {incr k} {
-        set p [carrier::dbm100 [lindex $lv(vout) $k]]
-        lappend pout $p
-        lappend s21 [expr {$p - (-30 + 2*$k)}]
-    }
-    set op [one_db $s21 $pout]
-    if {$op eq ""} { carrier::fail "pair $pair does not compress 1 dB inside the sweep" }
-    set op1db($pair) $op
-    set gss($pair) [expr {([lindex $s21 0] + [lindex $s21 1] + [lindex $s21 2])/3.0}]
-    # blocks: input, output, referred to rf_out by the small-signal gain after the block
-    foreach {blk in out} {vm_core vin vvm stage1 vvm vs1 stage2 vs1 vout} {
-        set g {}
-        set o {}
-        for {set k 0} {$k < $nstep} {incr k} {
-            lappend g [db [expr {[lindex $lv($out) $k]/[lindex $lv($in) $k]}]]
-            lappend o [db [lindex $lv($out) $k]]
-        }
-        set after [db [expr {[lindex $lv(vout) 0]/[lindex $lv($out) 0]}]]
-        set x [one_db $g $o]
-        if {$x eq ""} {
-            puts "$blk, pair $pair: less than 1 dB of compression inside the sweep"
-        } else {
-            lappend figures ${blk}_${pair}_op1db_dbm [carrier::dbm100 [expr {pow(10, ($x + $after)/20.0)}]]
-        }
-    }
+    puts [format "op1db_dbm = %.3f" [expr {min($op1db(a), $op1db(b))}]]
+    puts [format "op1db_a_dbm = %.3f" $op1db(a)]
+    puts [format "op1db_b_dbm = %.3f" $op1db(b)]
+    puts [format "gain_ss_a_db = %.3f" $gss(a)]
+    puts [format "gain_ss_b_db = %.3f" $gss(b)]
+    foreach {name value} $figures { puts [format "%s = %.3f" $name $value] }
 }
-puts [format "op1db_dbm = %.3f" [expr {min($op1db(a), $op1db(b))}]]
-puts [format "op1db_a_dbm = %.3f" $op1db(a)]
-puts [format "op1db_b_dbm = %.3f" $op1db(b)]
-puts [format "gain_ss_a_db = %.3f" $gss(a)]
-puts [format "gain_ss_b_db = %.3f" $gss(b)]
-foreach {name value} $figures { puts [format "%s = %.3f" $name $value] }
+
+# run as a script, not when sourced by the tests
+if {[file normalize $argv0] eq [file normalize [info script]]} { p1db::main }

@@ -98,4 +98,56 @@ test post-5 {vcm figure printed before the carrier is read} {
         [case p5 $pd_ok [wave {rise 1.4 10e-9}]]
 } 1
 
+# the carrier on the bench's grid (40 points a cycle to 1000 ns); the command prefix f gives
+# its magnitude and phase (deg) at t
+proc carrier {f} {
+    set fc 2.44e9
+    set pi [expr {acos(-1)}]
+    set rows {}
+    for {set n 0} {$n <= 97600} {incr n} {
+        set t [expr {$n/(40.0*$fc)}]
+        lassign [{*}$f $t] m p
+        lappend rows [format "%.9e %.6e" $t [expr {$m*sin(2*$pi*$fc*$t + $p*$pi/180)}]]
+    }
+    return $rows
+}
+proc grow {tau t} { list [expr {$t < 20e-9 ? 0.0 : 0.05*(1.0 - exp(-($t - 20e-9)/$tau))}] 0.0 }
+proc turn {tau t} { list 0.05 [expr {$t < 20e-9 ? 10.0 : 10.0*exp(-($t - 20e-9)/$tau)}] }
+# settled from 40 ns, then 1 dB high from 300 to 310 ns
+proc late {t} { list [expr {$t < 40e-9 ? 0.0 : ($t >= 300e-9 && $t < 310e-9 ? 0.0561 : 0.05)}] 0.0 }
+proc crawl {t} { list [expr {0.05*(1.0 - exp(-$t/400e-9))}] 0.0 }
+
+proc wake_case {name f} {
+    set dir [makeDirectory $name]
+    set fh [open [file join $dir wake.dat] w]
+    puts $fh [join [carrier $f] \n]
+    close $fh
+    return [case $name $::pd_ok [wave {rise 1.4 10e-9}]]
+}
+proc t_wake {out} {
+    if {![regexp -line {^t_wake_ns = (\S+)$} $out -> v]} { return none }
+    return $v
+}
+
+test wake-1 {known answer: amplitude 1 - exp(-t/10 ns) is within 0.5 dB 28.8 ns after the edge} {
+    expr {abs([t_wake [wake_case w1 {grow 10e-9}]] - 28.8) < 0.5}
+} 1
+
+test wake-2 {twice the time constant, twice the time} {
+    expr {abs([t_wake [wake_case w2 {grow 20e-9}]] - 57.7) < 0.5}
+} 1
+
+test wake-3 {phase 10 deg decaying with 10 ns is within 3 deg after 12.0 ns} {
+    expr {abs([t_wake [wake_case w3 {turn 10e-9}]] - 12.0) < 0.5}
+} 1
+
+test wake-4 {a late excursion counts, not the first entry} {
+    expr {abs([t_wake [wake_case w4 late]] - 290.0) < 0.5}
+} 1
+
+test wake-5 {a carrier still moving at 1 us gives no figure} {
+    set out [wake_case w5 crawl]
+    list [t_wake $out] [string match "*no figure: not settled*" $out]
+} {none 1}
+
 cleanupTests

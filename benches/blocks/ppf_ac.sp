@@ -4,7 +4,7 @@ Vs sp sn dc 0 ac 1
 Rsp sp rf_inp 50
 Vsn sn 0 0
 Rsn rf_inn 0 50
-* vcm: ideal stand-in for the bias replica (vm_core contract: 1.40 V at tt)
+* vcm stand-in near the bias's value at tt
 Vcm vcm 0 1.40
 * vm_core gate load stand-in: 70 fF per output (vm_core input capacitance measured at
 * 2.44 GHz, tt: 70-71 fF for a port whose pair carries current, 54 fF when its pairs are

@@ -3,7 +3,7 @@ vm_core_ac: vm_core gain and phase for a few codes from ideal quadrature drive, 
 Vdd vdd 0 {vdd}
 * Ideal quadrature drive at vcm: 1 V differential on I and on Q, Q leads I by 90 deg
 * (as the ppf delivers). Gain = 20 log10 |V(vmp)-V(vmn)| per volt of I (or Q) input.
-* vcm stand-in: 1.40 V at tt (bias builds it from a replica of the pair device).
+* vcm stand-in near the bias's value at tt
 Vip ip 0 dc 1.40 ac 0.5 0
 Vin in 0 dc 1.40 ac 0.5 180
 Vqp qp 0 dc 1.40 ac 0.5 90

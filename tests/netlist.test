@@ -1,0 +1,38 @@
+package require tcltest 2
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl netlist.tcl]
+set core [file join $here cases netlists core.spice]
+set nfet sky130_fd_pr__nfet_01v8
+
+test elements-1 {one subcircuit's X and M lines, continuation joined, parameters dropped} -body {
+    lmap e [netlist::elements $core vm_core] { list [dict get $e name] [dict get $e nodes] [dict get $e model] }
+} -result {{x7 {tip vm6b si vss} sky130_fd_pr__nfet_01v8} {x9 {si vm6b tip vss} sky130_fd_pr__nfet_01v8} {x11 {tin vm6 si vss} sky130_fd_pr__nfet_01v8} {x12 {tip vm6b si vss} sky130_fd_pr__pfet_01v8} {m3 {tip vm6b si vss} nshort} {xr1 {tip si vss} sky130_fd_pr__res_high_po}}
+
+test between-1 {fingers in both orientations, with the drain's side as the sign} -body {
+    netlist::mos_between [netlist::elements $core vm_core] $nfet vm6b tip si
+} -result {{x7 1} {x9 -1}}
+
+test between-2 {the same pair of nets asked the other way round flips the signs} -body {
+    netlist::mos_between [netlist::elements $core vm_core] $nfet vm6b si tip
+} -result {{x7 -1} {x9 1}}
+
+test between-3 {another gate, another model or another subcircuit finds nothing of these} -body {
+    set e [netlist::elements $core vm_core]
+    list [netlist::mos_between $e $nfet vm6 tip si] [netlist::mos_between $e sky130_fd_pr__pfet_01v8 vm6b si tip] \
+        [netlist::mos_between $e $nfet vm6b tip vss]
+} -result {{} {{x12 -1}} {}}
+
+test probe-1 {kit subcircuit and plain MOSFET probes} -body {
+    join [list [netlist::probe xchan.xvm x7 $nfet id] [netlist::probe xchan.xvm m3 nshort vds]]
+} -result {@m.xchan.xvm.x7.msky130_fd_pr__nfet_01v8[id] @m.xchan.xvm.m3[vds]}
+
+test missing-1 {a missing subcircuit fails} -body {
+    netlist::elements $core absent_core
+} -returnCodes error -result "no subcircuit absent_core in $core"
+
+test missing-2 {a missing file fails} -body {
+    netlist::elements [file join $here cases netlists absent.spice] vm_core
+} -returnCodes error -match glob -result {cannot read netlist *absent.spice}
+
+cleanupTests
