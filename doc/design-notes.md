@@ -162,9 +162,22 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   whichever end the netlist calls the drain, so signed sums of the fingers cancelled.
   Fix: the fingers' currents are added as they are (`abs` of each), and the headroom
   bench takes each finger's vds along its own drain.
-- **One trim run takes about 200 s on the extracted core against 50 s on the
-  schematic.** Cause: the extracted core has 298 MOSFETs (every finger its own device,
-  74 of them dummies) against 67, and each operating point still takes 48-70 Newton
-  iterations; nodesets from a previous point cut iterations by only 12 % because the code
-  inputs change between measurements. Not changed: the run count is set by the trim's
-  steps.
+- **The first extracted channel ran the whole check in over an hour.** One trim run took
+  about 200 s standalone against 50 s on the schematic, and 500-900 s with the bias
+  regulator in place. Causes: the drawn core extracted to 292 MOSFETs (every finger its
+  own device, 76 of them dummies) against 67 in the schematic, which made each Newton
+  iteration of the channel about 4.5 times dearer; and from zero, Newton fails on the
+  vcm regulator's loop, so every operating point went to gmin stepping (about 270
+  iterations). Fixes: units drawn as one 8 um finger, one-finger dummies, code switches
+  in 1-4 wider fingers and sign switches in four 16 um fingers, 165 MOSFETs at the same
+  area and the same gain span; and the trim sets nodesets on the nets that no code moves
+  from a first operating point (about 30 iterations a point). One trim run at tt now
+  takes about 2.4 min.
+- **Code switches in wider fingers no longer drop exactly the same voltage** (41.9 mV
+  for bits 4 and 3, 42.9 mV for bits 2 and 1, 44.8 mV for bit 0, against 45.0 mV each
+  before; schematic, tt, code 31). Cause: the kit's nfet models are binned by finger
+  width. The 3 mV spread moves a unit's current by about 0.08 % (0.025 % per mV of Vds),
+  far below the unit mismatch, so the widths were left as they are.
+- **The drawn code switches failed licon.2 where two of different heights share a guard
+  ring side** (24 errors in both decks): the rings' contact pitches do not line up. Fix:
+  the shorter device leaves out the contacts on its shared side.
