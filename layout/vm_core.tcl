@@ -55,12 +55,13 @@ proc gate_riser {x y1 y2 {w 0.17}} {
     v1 $x $y2
 }
 
-# kit device centred on (cx, cy)
-proc dev {name gen cx cy flip args} {
+# kit device centred on (cx, cy); turn 1 mirrors it, 2 turns it a quarter clockwise
+proc dev {name gen cx cy turn args} {
     box values 0 0 0 0
     magic::gencell sky130::$gen $name {*}$args
     select cell $name
-    if {$flip} { sideways }
+    if {$turn == 1} { sideways }
+    if {$turn == 2} { clockwise 90 }
     lassign [instance list abutment $name] x1 y1 x2 y2
     set dx [expr {[u $cx] - ($x1 + $x2) / 2}]
     set dy [expr {[u $cy] - ($y1 + $y2) / 2}]
@@ -110,18 +111,16 @@ proc gate_loop {cx cy s nf w} {
     rect m1 $xi [expr {$cy - $y2}] $xo [expr {$cy + $y2}]
     return [expr {($xi + $xo) / 2.0}]
 }
-# dummy, every terminal on the guard ring
-proc mos_dummy {cx cy s nf w} {
-    set xg [gate_loop $cx $cy $s $nf $w]
-    set xs [strips $cx $s $nf]
-    foreach x $xs {
+# one-finger dummy: strips and gate joined below, tied to the guard ring on side o
+proc mos_dummy {cx cy o w} {
+    foreach x [list [expr {$cx - 0.22}] [expr {$cx + 0.22}]] {
         rect m1 [expr {$x - 0.115}] [expr {$cy - $w / 2.0 - 0.2}] [expr {$x + 0.115}] [expr {$cy - $w / 2.0}]
     }
-    rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.115}] [expr {$cy - $w / 2.0 - 0.39}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.115}] [expr {$cy - $w / 2.0 - 0.16}]
-    set xr [expr {$cx + $s * ($nf * 0.24 + 0.57)}]
+    rect m1 [expr {$cx - 0.335}] [expr {$cy - $w / 2.0 - 0.39}] [expr {$cx + 0.335}] [expr {$cy - $w / 2.0 - 0.16}]
+    rect m1 [expr {$cx - 0.145}] [expr {$cy + $w / 2.0 + 0.16}] [expr {$cx + 0.145}] [expr {$cy + $w / 2.0 + 0.46}]
+    set xr [expr {$cx + $o * 0.79}]
     mcon $xr $cy
-    rect m1 $xg [expr {$cy - 0.145}] [expr {$xr + $s * 0.115}] [expr {$cy + 0.145}]
+    rect m1 $xr [expr {$cy - 0.145}] [expr {$cx + $o * 0.22}] [expr {$cy + 0.145}]
 }
 
 # ---- FLOORPLAN ----
@@ -130,41 +129,51 @@ set vss_x1 0.5
 set vss_x2 2.0
 set vdd_x 2.8
 
-# unit array: 13 x 5 sites at 2.72 x 5.26, core 11 x 3 inside a ring of dummies; each
-# bit is point-symmetric about the centre site, which is bit 0
-set ux0 4.5
-set uy0 3.0
+# unit array: 5 x 13 sites of 9.26 x 1.93, each the kit's 8 um finger turned to run along
+# x. The core of 3 x 11 (rows from the bottom) sits in a ring of dummies, and each bit is
+# point-symmetric about the centre site, which is bit 0.
+set ux0 7.77
+set uy0 1.525
 set core {
-    {4 3 4 2 4 d 4 3 4 3 4}
-    {4 3 4 2 1 0 1 2 4 3 4}
-    {4 3 4 3 4 d 4 2 4 3 4}
+    {4 4 4}
+    {3 3 3}
+    {4 4 4}
+    {2 2 3}
+    {4 1 4}
+    {d 0 d}
+    {4 1 4}
+    {3 2 2}
+    {4 4 4}
+    {3 3 3}
+    {4 4 4}
 }
 set ncol [expr {[llength [lindex $core 0]] + 2}]
 set nrow [expr {[llength $core] + 2}]
-set bit_dy {0 1.1 1 0.4 2 -0.3 3 -1.0 4 -1.7}
-# bit trunks on code switch sources where they can be, clear of the others
-set trunk_x {4 39.3 1 40.37 3 41.18 0 41.99 2 42.78 vbn 44.3}
+# drain taps along the finger: a bit's track clears the code switch sources that land on
+# its wire of channel E or below it
+set bit_dx {4 -3.2 3 -2.4 2 1.4 1 2.2 0 3.0}
 
-proc ux {c} { expr {$::ux0 + $c * 2.72} }
-proc uy {r} { expr {$::uy0 + $r * 5.26} }
+proc ux {c} { expr {$::ux0 + $c * 9.26} }
+proc uy {r} { expr {$::uy0 + $r * 1.93} }
 
-# channel E: bits
-set yE [stack [expr {[uy [expr {$nrow - 1}]] + 3.36}] 0.8 {4 3 2 1 0}]
-# code switches
-set yc [expr {[dict get $yE 0] + 2.6}]
+# vbn_dac joiner, channel E: bits
+set yvbn [expr {[uy [expr {$nrow - 1}]] + 1.865}]
+set yE [stack [expr {$yvbn + 0.8}] 0.8 {4 3 2 1 0}]
+# switch band: code switches, inverters, sign switches, bottoms in line
+set ybb [expr {[dict get $yE 0] + 0.75}]
 set code_x0 3.5
+set inv_x0 24.8
+set yni [expr {$ybb + 9.6}]
+set ypi [expr {$yni + 3.2}]
+set sign_x0 36.6
+set ys [expr {$ybb + 8.785}]
 # channel D: code gates, sides, sign gates
-set yD [stack [expr {$yc + 2.7}] 0.6 {vm4 vm4b vm3 vm3b vm2 vm2b vm1 vm1b vm0 vm0b}]
+set yD [stack [expr {$ybb + 14.3}] 0.6 {vm4 vm4b vm3 vm3b vm2 vm2b vm1 vm1b vm0 vm0b}]
 dict set yD sq [expr {[dict get $yD vm0b] + 0.75}]
 dict set yD si [expr {[dict get $yD sq] + 0.8}]
 dict for {n y} [stack [expr {[dict get $yD si] + 0.75}] 0.6 {vm5 vm5b vm6 vm6b}] { dict set yD $n $y }
-# sign switches, inverters on their left
-set ys [expr {[dict get $yD vm6b] + 5.4}]
-set sign_x0 16.4
-set yni [expr {[dict get $yD vm6b] + 1.8}]
-set ypi [expr {$yni + 3.2}]
 # channel C: tails
-set yC [stack [expr {$ys + 5.5}] 0.9 {tqn tqp tin tip}]
+set yC [stack [expr {[dict get $yD vm6b] + 1.2}] 0.9 {tqn tqp tin tip}]
 # pairs
 set yp [expr {[dict get $yC tip] + 4.5}]
 set pair_x0 3.5
@@ -179,7 +188,6 @@ set vdd_y [expr {$yr + 5.55}]
 
 # ---- UNIT SOURCES ----
 
-set first {}
 set low {}
 for {set r 0} {$r < $nrow} {incr r} {
     set y [uy $r]
@@ -189,97 +197,105 @@ for {set r 0} {$r < $nrow} {incr r} {
         if {$r >= 1 && $r < $nrow - 1 && $c >= 1 && $c < $ncol - 1} {
             set k [lindex $core [expr {$r - 1}] [expr {$c - 1}]]
         }
-        nfet U${r}_$c $x $y 1 4 2 l 0.5 botc 0
-        foreach dx {-0.79 0.79} {
-            rect m1 [expr {$x + $dx - 0.115}] [expr {$y - 2.3}] [expr {$x + $dx + 0.115}] [expr {$y - 2.155}]
-        }
+        dev U${r}_$c sky130_fd_pr__nfet_01v8 $x $y 2 w 8 nf 1 l 0.5 botc 0
+        # lower strip is the source, to the column's vss bar
+        rect m1 [expr {$x - 4.3}] [expr {$y - 0.51}] [expr {$x - 4.155}] [expr {$y - 0.28}]
         if {$k eq "d"} {
-            rect m1 [expr {$x - 0.115}] [expr {$y - 2.3}] [expr {$x + 0.115}] [expr {$y - 2.155}]
-            rect m1 [expr {$x - 0.905}] [expr {$y + 1.785}] [expr {$x - 0.625}] [expr {$y + 2.235}]
-            rect m1 [expr {$x + 0.625}] [expr {$y + 1.785}] [expr {$x + 0.905}] [expr {$y + 2.235}]
+            rect m1 [expr {$x - 4.3}] [expr {$y + 0.28}] [expr {$x - 4.155}] [expr {$y + 0.51}]
+            rect m1 [expr {$x + 3.6}] [expr {$y - 0.51}] [expr {$x + 4.235}] [expr {$y - 0.2}]
         } else {
-            v1 $x [expr {$y + [dict get $bit_dy $k]}]
-            if {![dict exists $first $r,$k]} { dict set first $r,$k $x }
-            if {![dict exists $low $k]} { dict set low $k [expr {$y + [dict get $bit_dy $k]}] }
+            set xt [expr {$x + [dict get $bit_dx $k]}]
+            v1 $xt [expr {$y + 0.395}]
+            v2 $xt [expr {$y + 0.395}]
+            if {![dict exists $low $c,$k]} { dict set low $c,$k [expr {$y + 0.395}] }
         }
     }
-    # vss bar
-    rect m1 $vss_x1 [expr {$y - 2.525}] [expr {[ux [expr {$ncol - 1}]] + 1.0}] [expr {$y - 2.3}]
-    mcon [expr {[ux 0] - 1.36}] $y
+    mcon [expr {[ux 0] - 4.63}] $y
 }
-rect m1 $vss_x1 [expr {[uy 0] - 2.525}] [expr {[ux 0] - 1.1}] [expr {[uy [expr {$nrow - 1}]] + 2.3}]
+# vss: a bar at the source end of every column, joined below and above the array
+set ya [expr {[uy 0] - 1.315}]
+set yz [expr {[uy [expr {$nrow - 1}]] + 1.365}]
+for {set c 0} {$c < $ncol} {incr c} {
+    rect m1 [expr {[ux $c] - 4.8}] $ya [expr {[ux $c] - 4.3}] $yz
+}
+set xz [expr {[ux [expr {$ncol - 1}]] - 4.3}]
+rect m1 $vss_x1 $ya $xz [expr {$ya + 0.4}]
+rect m1 $vss_x1 [expr {$yz - 0.4}] $xz $yz
+rect m1 $vss_x1 $ya [expr {[ux 0] - 4.3}] $yz
 
-# gate lines, broken at dummies and joined on m2 to the vbn_dac trunk
-set xv [dict get $trunk_x vbn]
-for {set r 1} {$r < $nrow - 1} {incr r} {
-    set y [uy $r]
-    set row [lindex $core [expr {$r - 1}]]
-    set gy [expr {$y + 2.12}]
-    set start [expr {[ux 1] - 0.625}]
+# gate lines, broken at dummies and joined on m2 to the vbn_dac joiner above the array
+set xvbn {}
+for {set c 1} {$c < $ncol - 1} {incr c} {
+    set xg [expr {[ux $c] + 4.12}]
+    set start {}
     set vias {}
-    for {set c 2} {$c < $ncol} {incr c} {
-        if {$c < $ncol - 1 && [lindex $row [expr {$c - 1}]] ne "d"} continue
-        set xe [expr {[ux [expr {$c - 1}]] + 1.36}]
-        rect m1 $start [expr {$y + 2.005}] [expr {$xe + 0.16}] [expr {$y + 2.235}]
-        v1 $xe $gy
-        lappend vias $xe
-        set start [expr {[ux [expr {$c + 1}]] - 0.625}]
+    for {set r 1} {$r < $nrow} {incr r} {
+        set unit [expr {$r < $nrow - 1 && [lindex $core [expr {$r - 1}] [expr {$c - 1}]] ne "d"}]
+        if {$unit && $start eq ""} { set start $r }
+        if {!$unit && $start ne ""} {
+            set top [uy [expr {$r - 1}]]
+            rect m1 [expr {$xg - 0.115}] [expr {[uy $start] - 0.23}] [expr {$xg + 0.115}] [expr {$top + 0.23}]
+            v1 $xg $top
+            lappend vias $top
+            set start {}
+        }
     }
-    hwire m2 [expr {[lindex $vias 0] - 0.16}] $xv $gy 0.3
-    v2 $xv $gy
-    foreach k {0 1 2 3 4} {
-        if {![dict exists $first $r,$k]} continue
-        set ty [expr {$y + [dict get $bit_dy $k]}]
-        set xt [dict get $trunk_x $k]
-        hwire m2 [expr {[dict get $first $r,$k] - 0.16}] [expr {$xt + 0.185}] $ty 0.3
-        v2 $xt $ty
-    }
+    vwire m2 $xg [lindex $vias 0] $yvbn 0.3
+    lappend xvbn $xg
 }
-vwire m3 $xv [expr {[uy 1] + 2.12}] [expr {[uy [expr {$nrow - 2}]] + 2.12}] 0.4
-foreach k {0 1 2 3 4} {
-    set xt [dict get $trunk_x $k]
+hwire m2 [expr {[lindex $xvbn 0] - 0.15}] [expr {[lindex $xvbn end] + 0.15}] $yvbn 0.3
+
+# bit tracks on m3, from each column's lowest unit of the bit up to channel E
+dict for {ck y} $low {
+    lassign [split $ck ,] c k
+    set xt [expr {[ux $c] + [dict get $bit_dx $k]}]
+    vwire m3 $xt $y [dict get $yE $k] 0.4
     v2 $xt [dict get $yE $k]
-    vwire m3 $xt [dict get $low $k] [dict get $yE $k] 0.4
+    dict lappend ends b$k $xt
 }
 
 # ---- CODE SWITCHES ----
 
-# bit 4's I switch is mirrored so that its gate strap and drain riser clear the inverters
+# width and fingers of each bit, 2.4 um a unit. Where the height steps down, the lower
+# device leaves out the contacts of its shared ring side, because the taller ring's
+# contact pitch differs (licon.2).
+set code_size {4 {9.6 4} 3 {9.6 2} 2 {4.8 2} 1 {4.8 1} 0 {2.4 1}}
 set x $code_x0
+set wl {}
 foreach k {4 3 2 1 0} {
-    set nf [expr {1 << $k}]
+    lassign [dict get $code_size $k] w nf
     set wd [expr {$nf == 1 ? 1.58 : $nf * 0.48 + 1.14}]
+    set cy [expr {$ybb + ($w + 1.57) / 2.0}]
     foreach side {i q} {
         set gate vm$k[expr {$side eq "q" ? "b" : ""}]
         set cx [expr {$x + $wd / 2.0}]
-        set s [expr {$k == 4 && $side eq "i" ? -1 : 1}]
-        nfet C${side}$k $cx $yc $s 2.4 $nf l 0.15
-        set xg [mos_wire $cx $yc $s $nf 2.4 0.5]
-        set xd [expr {$k == 4 && $side eq "i" ? 8.56 : $cx}]
+        set ring [expr {$wl ne "" && $w != $wl ? {glc 0} : {}}]
+        nfet C${side}$k $cx $cy 1 $w $nf l 0.15 {*}$ring
+        set wl $w
+        set xg [mos_wire $cx $cy 1 $nf $w 0.5]
+        set xd $cx
         set xs $cx
         if {$nf == 1} {
             set xd [expr {$cx + 0.22}]
             set xs [expr {$cx - 0.22}]
-            gate_riser $xg [expr {$yc + 1.36}] [dict get $yD $gate] 0.29
-            rect m1 [expr {$cx - 0.145}] [expr {$yc - 1.66}] [expr {$cx + 0.145}] [expr {$yc - 1.36}]
+            gate_riser $xg [expr {$cy + $w / 2.0 + 0.16}] [dict get $yD $gate] 0.29
+            rect m1 [expr {$cx - 0.145}] [expr {$cy - $w / 2.0 - 0.46}] [expr {$cx + 0.145}] [expr {$cy - $w / 2.0 - 0.16}]
         } else {
-            gate_riser $xg [expr {$yc + 1.59}] [dict get $yD $gate]
+            gate_riser $xg [expr {$cy + $w / 2.0 + 0.39}] [dict get $yD $gate]
         }
-        riser $xd [expr {$yc + 0.6}] [dict get $yD s$side]
-        riser $xs [expr {$yc - 0.6}] [dict get $yE $k]
+        riser $xd [expr {$cy + $w / 4.0}] [dict get $yD s$side]
+        riser $xs [expr {$cy - $w / 4.0}] [dict get $yE $k]
         dict lappend ends s$side $xd
         dict lappend ends b$k $xs
         dict lappend ends $gate $xg
         set x [expr {$x + $wd}]
     }
 }
-mcon $code_x0 [expr {$yc - 1.985}]
-rect m1 $vss_x1 [expr {$yc - 2.13}] [expr {$code_x0 + 0.115}] [expr {$yc - 1.84}]
-foreach k {0 1 2 3 4} { dict lappend ends b$k [dict get $trunk_x $k] }
+mcon $code_x0 [expr {$ybb + 1.0}]
+rect m1 $vss_x1 [expr {$ybb + 0.855}] [expr {$code_x0 + 0.115}] [expr {$ybb + 1.145}]
 
 # ---- INVERTERS ----
 
-set inv_x0 3.6
 for {set k 0} {$k <= 6} {incr k} {
     set x [expr {$inv_x0 + 0.79 + 1.58 * $k}]
     nfet IN$k $x $yni 1 0.42 1 l 0.15
@@ -289,38 +305,48 @@ for {set k 0} {$k <= 6} {incr k} {
     rect li [expr {$x - 0.875}] [expr {$ypi - 0.085}] [expr {$x - 0.135}] [expr {$ypi + 0.085}]
     # gates
     rect m1 [expr {$x - 0.145}] [expr {$yni + 0.37}] [expr {$x + 0.145}] [expr {$ypi - 0.625}]
-    rect m1 [expr {$x - 0.145}] [expr {$ypi + 0.625}] [expr {$x + 0.145}] [expr {$ypi + 0.925}]
-    gate_riser $x [expr {$yni - 0.37}] [dict get $yD vm$k] 0.29
+    rect m1 [expr {$x - 0.145}] [expr {$yni - 0.67}] [expr {$x + 0.145}] [expr {$yni - 0.37}]
+    gate_riser $x [expr {$ypi + 0.625}] [dict get $yD vm$k] 0.29
     # drains
     v1 [expr {$x + 0.22}] $yni
     v1 [expr {$x + 0.22}] $ypi
     vwire m2 [expr {$x + 0.22}] $yni $ypi 0.26
-    riser [expr {$x + 0.22}] $yni [dict get $yD vm${k}b]
+    riser [expr {$x + 0.22}] $ypi [dict get $yD vm${k}b]
     dict lappend ends vm$k $x 3.0
     dict lappend ends vm${k}b [expr {$x + 0.22}]
 }
 set inv_x1 [expr {$inv_x0 + 7 * 1.58}]
-mcon $inv_x0 $yni
-rect m1 $vss_x1 [expr {$yni - 0.145}] [expr {$inv_x0 + 0.115}] [expr {$yni + 0.145}]
-mcon $inv_x0 $ypi
-rect m1 [expr {$vdd_x - 0.13}] [expr {$ypi - 0.145}] [expr {$inv_x0 + 0.115}] [expr {$ypi + 0.145}]
-# sign switch guard ring to vss through the inverters' ring
+# ring supplies on m2, clear of the drain pads
+set y [expr {$yni - 0.8}]
+mcon $inv_x0 $y
+v1 $inv_x0 $y
+v1 [expr {($vss_x1 + $vss_x2) / 2.0}] $y
+hwire m2 [expr {($vss_x1 + $vss_x2) / 2.0}] [expr {$inv_x0 + 0.16}] $y 0.3
+set y [expr {$ypi + 0.8}]
+mcon $inv_x0 $y
+v1 $inv_x0 $y
+v2 $vdd_x $y
+hwire m2 $vdd_x [expr {$inv_x0 + 0.16}] $y 0.3
+set vdd_y0 $y
+# sign switch guard rings to vss through the inverters' ring
 rect li $inv_x1 [expr {$yni - 0.1}] $sign_x0 [expr {$yni + 0.1}]
 
 # ---- SIGN SWITCHES ----
 
-# drain riser on a pair source drop of its own tail, source drop clear of the code drains
-set sign {qp 5b tqp sq {20.03 18.89} qn 5 tqn sq {22.61 25.0} in 6 tin si {29.5 27.5} ip 6b tip si {32.6 32.63}}
-set x [expr {$sign_x0 + 2.49}]
+# drain risers of in and ip on a pair source drop of their own tail, those of qp and qn
+# where no pair drop reaches their tail's wire; source risers clear of them
+set sign {in 6 tin si {38.57 37.17} qp 5b tqp sq {41.67 40.23} ip 6b tip si {43.73 45.21} qn 5 tqn sq {47.79 46.35}}
+set x [expr {$sign_x0 + 1.53}]
 foreach {name g t src rx} $sign {
-    nfet S$name $x $ys 1 8 8 l 0.15
-    set xg [mos_wire $x $ys 1 8 8 1.0]
-    gate_riser $xg [expr {$ys - 4.39}] [dict get $yD vm$g]
-    riser [lindex $rx 0] [expr {$ys + 2.0}] [dict get $yC $t]
-    riser [lindex $rx 1] [expr {$ys - 2.0}] [dict get $yD $src]
+    nfet S$name $x $ys 1 16 4 l 0.15
+    set xg [mos_wire $x $ys 1 4 16 1.0]
+    gate_riser $xg [expr {$ys + 8.39}] [dict get $yD vm$g]
+    riser [lindex $rx 0] [expr {$ys + 4.0}] [dict get $yC $t]
+    riser [lindex $rx 1] [expr {$ys - 4.0}] [dict get $yD $src]
     dict lappend ends vm$g $xg
+    dict lappend ends $t [lindex $rx 0]
     dict lappend ends $src [lindex $rx 1]
-    set x [expr {$x + 4.98}]
+    set x [expr {$x + 3.06}]
 }
 
 # ---- PAIRS ----
@@ -332,9 +358,9 @@ for {set i 0} {$i <= 17} {incr i} {
     set x [expr {$pair_x0 + 1.29 + 2.58 * $i}]
     set s [expr {$i <= 8 ? 1 : -1}]
     if {$i == 0 || $i == 17} {
-        set s [expr {-$s}]
-        nfet P$i $x $yp $s 6 3 l 0.15
-        mos_dummy $x $yp $s 3 6
+        set x [expr {$x + $s * 0.5}]
+        nfet P$i $x $yp 1 6 1 l 0.15
+        mos_dummy $x $yp [expr {-$s}] 6
         continue
     }
     lassign [lindex $slots [expr {$i <= 8 ? $i : 17 - $i}]] g d t
@@ -348,7 +374,7 @@ for {set i 0} {$i <= 17} {incr i} {
     dict lappend ends $t [expr {$x - $s * 0.24}]
 }
 set pair_x1 [expr {$pair_x0 + 18 * 2.58}]
-rect m1 $vss_x1 [expr {$yp - 0.145}] [expr {$pair_x0 + 0.115}] [expr {$yp + 0.145}]
+rect m1 $vss_x1 [expr {$yp - 0.145}] [expr {$pair_x0 + 1.115}] [expr {$yp + 0.145}]
 
 # ---- LOADS ----
 
@@ -399,13 +425,11 @@ foreach {chan wd} {yE 0.4 yD 0.3 yC 0.5 yB 0.3} {
 }
 
 # supplies
-rect m1 $vss_x1 [expr {[uy 0] - 2.525}] $vss_x2 $yr
+rect m1 $vss_x1 $ya $vss_x2 $yr
 rect m1 [expr {$vdd_x - 0.2}] [expr {$vdd_y - 0.5}] [expr {$res_x0 + 5 * 3.98 - 0.79}] [expr {$vdd_y + 0.5}]
-foreach y [list $ypi $vdd_y] {
-    v1 $vdd_x $y
-    v2 $vdd_x $y
-}
-vwire m3 $vdd_x $ypi $vdd_y 0.4
+v1 $vdd_x $vdd_y
+v2 $vdd_x $vdd_y
+vwire m3 $vdd_x $vdd_y0 $vdd_y 0.4
 
 # ---- PORTS ----
 
@@ -427,7 +451,7 @@ foreach net {vm6 vm5 vm4 vm3 vm2 vm1 vm0} {
     pin $net m2 3.0 [dict get $yD $net] $idx
     incr idx
 }
-pin vbn_dac m3 $xv [expr {[uy [expr {$nrow - 2}]] + 2.12}] $idx
+pin vbn_dac m2 [lindex $xvbn 1] $yvbn $idx
 pin vdd m1 [expr {$vdd_x + 1.0}] $vdd_y [incr idx]
 pin vss m1 [expr {($vss_x1 + $vss_x2) / 2.0}] [uy 0] [incr idx]
 

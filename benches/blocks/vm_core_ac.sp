@@ -9,7 +9,7 @@ Vin in 0 dc 1.40 ac 0.5 180
 Vqp qp 0 dc 1.40 ac 0.5 90
 Vqn qn 0 dc 1.40 ac 0.5 270
 * vbn_dac stand-in: one diode-connected copy of the unit source fed the unit current
-XMB vbn_dac vbn_dac 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMB vbn_dac vbn_dac 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Ib 0 vbn_dac 100u
 * driver stage-1 input stand-in: 40 fF from each output to vss
 Clp vmp 0 40f
