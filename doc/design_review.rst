@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and the first schematic channel was
+reviewed again once it ran. Each finding below has its failing case, its severity, the fix
+(or the reason for none) and the test or run that covers it. Severity is *high* where a
+binding row would fail or a result could be wrong without notice, *medium* where a budget
+or a check was short, *low* where only a report was incomplete. The runs are ``signoff``
+benches and rows of ``signoff/phaser.toml`` (phaser) and ``signoff/vm_core.toml``
+(vm_core); ``make check`` runs them all, and the README gives their figures.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - Stage 1 of the driver could not meet its budgets together: with every internal pole above 12.4 GHz, R1 was held to 65-140 ohm, giving S21 near -0.2 dB and op1db of -10 to -16 dBm at tt.
+     - high
+     - The blanket pole rule was dropped; a pole shared by every code may sit at 4-9 GHz because it cancels in phase error. R1 is 200 ohm.
+     - Rows op1db, drv_phase and the trim rows at every corner (phaser).
+   * - DR-2
+     - Compression sat in the wrong blocks: vm_core at gm/Id 12 and stage 1 both near -6 dBm, so the channel cascaded to about -9.3 dBm, and the power sub-budgets summed over their line.
+     - high
+     - vm_core at gm/Id 8 with a 0.395 V load drop, stage 1 at most 4 mA, stage 2 at most 8.5 mA; 29 mW design line. Stage 2 still compresses at -3.1 to -5.2 dBm output-referred against its -1 dBm block line, which the channel row absorbs.
+     - Bench p1db prints each block's output-referred 1 dB point; row op1db (phaser).
+   * - DR-3
+     - The p1db bench ran a pairing that the table never uses (codes 31 and 15 at drv 7), while strong states level at low driver codes.
+     - high
+     - The bench runs the bounding pairs, code 31 at drv 0 and code 15 at drv 7, and prints the lower.
+     - Row op1db at every corner and both supplies (phaser).
+   * - DR-4
+     - Headroom was checked only at ss, cold; the stacks are worst at ss, 1.62 V, 85 C and the DC-coupled interstages at ff, 85 C.
+     - high
+     - A headroom bench gives the least Vds - Vdsat of every device meant to be saturated, quiet and at full swing, at drv 7 and drv 0.
+     - Project row headroom at every corner, 1.62/1.98 V, -20/85 C (phaser).
+   * - DR-5
+     - The trim bench could not tell a stale or wrong-condition record from a real one: an alter, a .temp or a failed ac that leaves the previous plot would print the build condition's figure.
+     - high
+     - Every record carries read-backs from its own analysis (sequence number, temper, v(vdd), both DAC side currents), plots are destroyed before each analysis, counts are checked, and a canary re-applies the table at the build condition.
+     - tests/trim.test stale-1 to stale-3 and records-1 to records-12; fault trim_skip_readback; the canary in every trim run.
+   * - DR-6
+     - Phases were picked at drv 4 but used at other driver codes, so each state's driver phase offset went straight into its error.
+     - medium
+     - Every code is measured again at its predicted levelling driver code before the phase pick.
+     - tests/trim.test known-1 to known-3 and dr6-1, whose synthetic channel has a phase offset per driver code.
+   * - DR-7
+     - The wake figure could hide overshoot or a slow tail (first entry into the window), and a floating vcm left the power-down state undefined.
+     - high
+     - t_wake is the end of the last demodulated cycle outside 0.5 dB and 3 deg, printed only when the last two 100 ns windows agree and the power-down point held every gate and vcm at vss; en low pulls vcm to vss.
+     - Row wake at every corner and both supplies; fault wake_slow_bias_pole (phaser).
+   * - DR-8
+     - The bias could not wake in budget: 5.7 pF of mirror gates charged from one 50 uA diode gave 150-190 ns at tt.
+     - high
+     - One reference branch per block, switched by en, with 200 uA on the stage-2 gate net.
+     - Row wake at every corner and both supplies (phaser).
+   * - DR-9
+     - A binary 3-bit array could not span 4 dB in steps of 0.6 dB or less.
+     - medium
+     - Superseded by R-2: the range now fits what the tables use (1.3-1.5 dB), which plain binary legs reach in steps of 0.18-0.24 dB.
+     - Bench drvphase prints range_db, step_max_db and step_min_db (phaser).
+   * - DR-10
+     - The driver phase spread was set at the vm_core output, where stage 1's Miller and gate capacitance change by about 21 fF across codes.
+     - medium
+     - Stage 1 in strong inversion with cross-coupled neutralising capacitors; unused array current goes through a dump pair into both loads.
+     - Row drv_phase at every corner and both supplies (phaser); block bench blk_driver prints the input capacitance change.
+   * - DR-11
+     - Tcl accepts garbled numbers: `031` reads as octal and `0x1f` as hex, so a garbled table line passes.
+     - high
+     - Every table field must match ^(0|[1-9][0-9]*)$; measurement numbers must be plain decimals and finite.
+     - tests/trim.test garbled-1 to garbled-13 and records-3, on the cases in tests/cases/tables; fault trim_leading_zero.
+   * - DR-12
+     - The power-down figure could count the reference when iref is sourced from vdd.
+     - low
+     - iref comes from its own source in every bench; the figure is I(vdd) only, and the reference current is printed beside it (R-4).
+     - Bench power (phaser).
+   * - DR-13
+     - The serial port could sample the next bit: sdi taken raw at a synchronised sclk edge is two clock cycles late at sclk = clk/4.
+     - high
+     - sclk, sdi and cs_n pass the same two-flop synchroniser (doc/controller.md).
+     - Not built yet: the controller bench at sclk = clk/4 with random phase is on the pending list (ctrl_dr13_test).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A good frame clears err, so a table load that lost an entry ends with err low while one state keeps an old code. This held for the plan as written.
+     - high
+     - err stays set until reset or err_clr, whatever frames follow (doc/controller.md).
+     - Not built yet: the controller bench is to load 64 frames with one short frame inside and see err high at the end (pending ctrl_err_sticky).
+   * - 2
+     - Unused array current joined above the stage-1 load resistors would let the stage-1 output common mode rise about 160 mV at drv 0 and push stage 2 towards triode; the headroom bench ran only at full code.
+     - high
+     - Already handled in the first cut: the dump pair takes every unused leg and splits it into the two stage-1 outputs below the loads, so each load carries half of the whole array current at every code; the headroom bench runs drv 0 as well as drv 7.
+     - Bench headroom prints s1_cm_shift_mv, the stage-1 output common mode at drv 0 less that at drv 7 (@@S1CM@@), and the headroom row includes drv 0 (phaser).
+
+Review of the first schematic channel
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R-1
+     - Output compression missed at ff, 1.62 V, 85 C: -8.07 dBm (stage 1 alone -5.6 dBm, stage 2 -5.0 dBm); the row had never run ff at 1.62 V.
+     - high
+     - See R-2: drv 0 keeps 74 % of the drv-7 stage-1 current; the stage-2 pair is 80 um for headroom.
+     - Row op1db at 12 conditions on the extracted core: @@OP1DB@@ (phaser).
+   * - R-2
+     - Most of the 3.2 dB driver range was never used (tables chose drv 5-7), yet drv 0 at half the stage-1 current set op1db.
+     - high
+     - Stage-1 tail of 122 units with binary legs of 6, 12 and 24 units: 1.3-1.5 dB in steps of at most 0.24 dB, monotonic. The bounding pair stays code 31 at drv 0.
+     - Bench drvphase (range, steps) and row drv_phase; the trim's results.md counts the states at each driver code; row op1db (phaser).
+   * - R-3
+     - vcm was driven through about 5.9 kohm: a 31-38 ns time constant, with the DAC tail nodes in triode until about 100 ns after en.
+     - medium
+     - A vcm regulator (sense copy of the pair, gain stage, 10:1 PMOS output): generator 392-602 ohm, network time constant 6.3-11.2 ns.
+     - Bench wake prints vcm_settle_ns beside t_wake_ns (@@VCM@@); project row vcm_loop_pm holds the loop's phase margin at 45 deg or more (phaser).
+   * - R-4
+     - The power-down figure left out the 50 uA reference that still flows.
+     - low
+     - The power bench prints i_ref_off_ua beside i_off_ua, and the README gives both.
+     - Bench power (phaser).
+   * - R-5
+     - Power and bias currents followed the supply: about 9 % more reference current from 1.62 to 1.98 V and 33.7 mW at tt, 1.98 V.
+     - medium
+     - Reference mirrors at l=0.8 and a 50 uA master from an l=2 iref diode: each reference within -2.6/+2.1 % over the supply range. Active power at 1.98 V is still @@P198@@ (reported, not binding), since power goes with vdd.
+     - Bench power prints each reference and the active power at 1.62 and 1.98 V (phaser, tt).
+   * - R-6
+     - The trim's DAC read-backs and the headroom bench named vm_core devices, which signoff renumbers in an extracted netlist.
+     - high
+     - Both benches find vm_core's devices by the nets they join (nets keep their schematic names), sum each sign-switch finger's channel current, and take each finger's vds along its own drain.
+     - Trim and headroom on the extracted core at every corner (phaser); the trim's read-back checks are unchanged.

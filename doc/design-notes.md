@@ -181,3 +181,8 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
 - **The drawn code switches failed licon.2 where two of different heights share a guard
   ring side** (24 errors in both decks): the rings' contact pitches do not line up. Fix:
   the shorter device leaves out the contacts on its shared side.
+- **The wake transient took 5.8 min on the extracted channel** (1 us at a forced 10.2 ps
+  step, 40 points a carrier cycle). Fix: the solver may step up to 20.5 ps while the
+  waveform is still written on the 40-point grid. At tt, 1.8 V, 27 C t_wake read
+  28.77 ns both ways, vcm settling 28.73 against 28.72 ns, and the settled gain moved
+  0.1 dB, which the bench's relative window does not see; the run takes 3.3 min.
