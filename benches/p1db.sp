@@ -22,10 +22,12 @@ set num_threads=1
 op
 let vdc = v(vdd)
 set vsup = $&vdc
+* Written on 40 points a cycle; the solver may step up to twice that. Against the
+* 40-point step op1db read 0.06 dB lower at ff, 1.62 V, 85 C, in half the time.
 * pair A: code 31, drv 0
 destroy all
 save v(xchan.ip) v(xchan.in) v(xchan.vmp) v(xchan.vmn) v(xchan.xdrv.s1p) v(xchan.xdrv.s1n) v(rf_outp) v(rf_outn)
-tran 10.245901639p 155.7377049n 0 10.245901639p
+tran 10.245901639p 155.7377049n 0 20.491803279p
 linearize
 let vin = v(xchan.ip) - v(xchan.in)
 let vvm = v(xchan.vmp) - v(xchan.vmn)
@@ -39,7 +41,7 @@ alter vdrv1 dc = $vsup
 alter vdrv0 dc = $vsup
 destroy all
 save v(xchan.ip) v(xchan.in) v(xchan.vmp) v(xchan.vmn) v(xchan.xdrv.s1p) v(xchan.xdrv.s1n) v(rf_outp) v(rf_outn)
-tran 10.245901639p 155.7377049n 0 10.245901639p
+tran 10.245901639p 155.7377049n 0 20.491803279p
 linearize
 let vin = v(xchan.ip) - v(xchan.in)
 let vvm = v(xchan.vmp) - v(xchan.vmn)

@@ -79,6 +79,7 @@ proc sim {cmds} {
 proc stop_sim {} {
     global sim
     catch {
+        puts $sim(chan) "rusage all"
         puts $sim(chan) quit
         flush $sim(chan)
         while {[gets $sim(chan) line] >= 0} { lappend sim(last) $line }

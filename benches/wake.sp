@@ -30,12 +30,13 @@ destroy all
 op
 wrdata pd_op.txt v(xchan.vcm) v(xchan.vbn_dac) v(xchan.vbn_d1) v(xchan.vbn_d2) v(vdd)
 
-* written on 40 points a carrier cycle, 1/(40*2.44 GHz). The solver may step up to twice
-* that: at tt it moved t_wake by under 0.01 ns and the settled gain by 0.1 dB, which
-* the relative window does not see, and it halves the run.
+* written on 40 points a carrier cycle, 1/(40*2.44 GHz). The solver may step up to four
+* times that: against the 40-point step, t_wake moved by one carrier cycle at most and
+* the settled gain by 0.5 dB, which the relative window does not see, at a third of
+* the run time.
 destroy all
 save v(rf_outp) v(rf_outn) v(xchan.vcm)
-tran 10.245901639p 1000n 0 20.491803279p
+tran 10.245901639p 1000n 0 40.983606557p
 linearize v(rf_outp) v(rf_outn) v(xchan.vcm)
 let vout = v(rf_outp) - v(rf_outn)
 wrdata wake.dat vout

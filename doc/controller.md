@@ -13,7 +13,7 @@ controller must keep when it is written; architecture section 7 gives the rest.
 - `err` is sticky: a dropped frame sets it, and it stays set until reset (or a dedicated
   clear input, `err_clr`), whatever frames follow. A later good frame does not clear it,
   so a table load that lost any entry still shows the error at its end (second review,
-  case 1; see docs/review.md). The controller bench checks exactly this: a short frame
+  case 1; see doc/design_review.rst). The controller bench checks exactly this: a short frame
   for one state inside a full 64-entry load leaves `err` high after the last good frame.
 - `strobe` (synchronous, one cycle) with `state[5:0]` loads one 10-bit output register,
   so `vm[6:0]` and `drv[2:0]` change on the same clock edge.
