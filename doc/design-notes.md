@@ -181,8 +181,13 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
 - **The drawn code switches failed licon.2 where two of different heights share a guard
   ring side** (24 errors in both decks): the rings' contact pitches do not line up. Fix:
   the shorter device leaves out the contacts on its shared side.
-- **The wake transient took 5.8 min on the extracted channel** (1 us at a forced 10.2 ps
-  step, 40 points a carrier cycle). Fix: the solver may step up to 20.5 ps while the
-  waveform is still written on the 40-point grid. At tt, 1.8 V, 27 C t_wake read
-  28.77 ns both ways, vcm settling 28.73 against 28.72 ns, and the settled gain moved
-  0.1 dB, which the bench's relative window does not see; the run takes 3.3 min.
+- **The whole check ran 43 min after the lighter core** (spec 24 min, faults 19 min):
+  the wake transient took 3.8 min a run (1 us at a forced 10.2 ps step, 40 points a
+  carrier cycle) and the planted slow bias pole reruns it at all 12 conditions two at a
+  time; p1db took 2.6 min. Fix: the solver may step up to 41 ps in wake and 20.5 ps in
+  p1db, while both still write their waveforms on the 40-point grid. Checked against the
+  10.2 ps step: t_wake equal at tt 1.8 V 27 C (28.77 ns) and ff 1.98 V 85 C (26.31 ns),
+  one carrier cycle longer at ss 1.62 V 85 C (34.51 against 34.10 ns); the settled gain
+  moves up to 0.5 dB, which the relative window does not see; the planted slow pole
+  still leaves no wake figure. op1db reads 0.06 dB lower at three conditions (ff 1.62 V
+  85 C -6.893 against -6.833 dBm). Wake runs in 1.3 min.
