@@ -50,8 +50,7 @@ proc core_probes {netlist} {
     set out {}
     foreach g $groups {
         lassign $g gate a b
-        set found [netlist::mos_between $elements $model $gate $a $b]
-        if {![llength $found]} { fail "no $model gated by $gate between $a and $b in vm_core of $netlist" }
+        if {[catch {netlist::mos_required $elements $model $gate $a $b} found]} { fail "$found in vm_core of $netlist" }
         # vds follows the netlist's drain, which an extracted finger may have on either end
         foreach x $found {
             lassign $x name sign

@@ -105,8 +105,7 @@ proc side_probes {netlist} {
         set terms {}
         foreach sw $switches {
             lassign $sw gate a b
-            set found [netlist::mos_between $elements $model $gate $a $b]
-            if {![llength $found]} { fail "no $model gated by $gate between $a and $b in vm_core of $netlist" }
+            if {[catch {netlist::mos_required $elements $model $gate $a $b} found]} { fail "$found in vm_core of $netlist" }
             # ngspice gives id as the channel current whichever of the finger's ends the
             # netlist calls its drain, so the fingers add as they are
             foreach x $found {

@@ -53,6 +53,13 @@ proc netlist::mos_between {elements model gate a b} {
     return $out
 }
 
+# As mos_between, but a lookup that finds nothing is an error naming what was sought.
+proc netlist::mos_required {elements model gate a b} {
+    set found [mos_between $elements $model $gate $a $b]
+    if {![llength $found]} { error "no $model gated by $gate between $a and $b" }
+    return $found
+}
+
 # ngspice's name for an operating-point parameter of a kit MOSFET instance at path
 # (for example xchan.xvm).
 proc netlist::probe {path name model param} {

@@ -23,6 +23,10 @@ test between-3 {another gate, another model or another subcircuit finds nothing 
         [netlist::mos_between $e $nfet vm6b tip vss]
 } -result {{} {{x12 -1}} {}}
 
+test required-1 {a required lookup that finds nothing names what it sought} -body {
+    netlist::mos_required [netlist::elements $core vm_core] $nfet vm5b tqp sq
+} -returnCodes error -result {no sky130_fd_pr__nfet_01v8 gated by vm5b between tqp and sq}
+
 test probe-1 {kit subcircuit and plain MOSFET probes} -body {
     join [list [netlist::probe xchan.xvm x7 $nfet id] [netlist::probe xchan.xvm m3 nshort vds]]
 } -result {@m.xchan.xvm.x7.msky130_fd_pr__nfet_01v8[id] @m.xchan.xvm.m3[vds]}
