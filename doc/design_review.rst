@@ -29,7 +29,7 @@ Review of the plan
    * - DR-2
      - Compression sat in the wrong blocks: vm_core at gm/Id 12 and stage 1 both near -6 dBm, so the channel cascaded to about -9.3 dBm, and the power sub-budgets summed over their line.
      - high
-     - vm_core at gm/Id 8 with a 0.395 V load drop, stage 1 at most 4 mA, stage 2 at most 8.5 mA; 29 mW design line. Stage 2 still compresses at -3.1 to -5.2 dBm output-referred against its -1 dBm block line, which the channel row absorbs.
+     - vm_core at gm/Id 8 with a 0.395 V load drop, stage 1 at most 4 mA, stage 2 at most 8.5 mA; 29 mW design line. Stage 2 still compresses at -5.0 to -3.6 dBm output-referred against its -1 dBm block line, which the channel row absorbs.
      - Bench p1db prints each block's output-referred 1 dB point; row op1db (phaser).
    * - DR-3
      - The p1db bench ran a pairing that the table never uses (codes 31 and 15 at drv 7), while strong states level at low driver codes.
@@ -108,7 +108,7 @@ Second review of the plan
      - Unused array current joined above the stage-1 load resistors would let the stage-1 output common mode rise about 160 mV at drv 0 and push stage 2 towards triode; the headroom bench ran only at full code.
      - high
      - Already handled in the first cut: the dump pair takes every unused leg and splits it into the two stage-1 outputs below the loads, so each load carries half of the whole array current at every code; the headroom bench runs drv 0 as well as drv 7.
-     - Bench headroom prints s1_cm_shift_mv, the stage-1 output common mode at drv 0 less that at drv 7 (@@S1CM@@), and the headroom row includes drv 0 (phaser).
+     - Bench headroom prints s1_cm_shift_mv, the stage-1 output common mode at drv 0 less that at drv 7 (-4.5 to -1.0 mV over the 12 conditions), and the headroom row includes drv 0 (phaser).
 
 Review of the first schematic channel
 -------------------------------------
@@ -126,7 +126,7 @@ Review of the first schematic channel
      - Output compression missed at ff, 1.62 V, 85 C: -8.07 dBm (stage 1 alone -5.6 dBm, stage 2 -5.0 dBm); the row had never run ff at 1.62 V.
      - high
      - See R-2: drv 0 keeps 74 % of the drv-7 stage-1 current; the stage-2 pair is 80 um for headroom.
-     - Row op1db at 12 conditions on the extracted core: @@OP1DB@@ (phaser).
+     - Row op1db at 12 conditions on the extracted core: -6.89 dBm at worst (ff, 1.62 V, 85 C), -4.28 dBm at best (phaser).
    * - R-2
      - Most of the 3.2 dB driver range was never used (tables chose drv 5-7), yet drv 0 at half the stage-1 current set op1db.
      - high
@@ -136,7 +136,7 @@ Review of the first schematic channel
      - vcm was driven through about 5.9 kohm: a 31-38 ns time constant, with the DAC tail nodes in triode until about 100 ns after en.
      - medium
      - A vcm regulator (sense copy of the pair, gain stage, 10:1 PMOS output): generator 392-602 ohm, network time constant 6.3-11.2 ns.
-     - Bench wake prints vcm_settle_ns beside t_wake_ns (@@VCM@@); project row vcm_loop_pm holds the loop's phase margin at 45 deg or more (phaser).
+     - Bench wake prints vcm_settle_ns beside t_wake_ns (22.3-37.5 ns over the 12 conditions, with t_wake 26.3-34.5 ns); project row vcm_loop_pm holds the loop's phase margin at 45 deg or more (phaser).
    * - R-4
      - The power-down figure left out the 50 uA reference that still flows.
      - low
@@ -145,7 +145,7 @@ Review of the first schematic channel
    * - R-5
      - Power and bias currents followed the supply: about 9 % more reference current from 1.62 to 1.98 V and 33.7 mW at tt, 1.98 V.
      - medium
-     - Reference mirrors at l=0.8 and a 50 uA master from an l=2 iref diode: each reference within -2.6/+2.1 % over the supply range. Active power at 1.98 V is still @@P198@@ (reported, not binding), since power goes with vdd.
+     - Reference mirrors at l=0.8 and a 50 uA master from an l=2 iref diode: each reference within -2.6/+2.1 % over the supply range. Active power at 1.98 V is still 32.0 mW at tt and 27 C (32.3 mW at 85 C) (reported, not binding), since power goes with vdd.
      - Bench power prints each reference and the active power at 1.62 and 1.98 V (phaser, tt).
    * - R-6
      - The trim's DAC read-backs and the headroom bench named vm_core devices, which signoff renumbers in an extracted netlist.

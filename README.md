@@ -1,14 +1,13 @@
 # guidebeam_phaser
 
-One channel of a 2.4 GHz phased-array transmitter on SKY130 (1.8 V devices only): an RC
+One channel of a 2.4 GHz phased-array transmitter on SKY130 (1.8 V devices only). An RC
 polyphase makes I and Q, a vector modulator of four Gilbert-type pairs fed by
-complementary binary I/Q current DACs sets the phase (7-bit code: two quadrant bits and
-a 5-bit complementary magnitude), and a two-stage driver with a 3-bit gain array levels
-the amplitude; a bias block with power-down feeds them. A Tcl trim measures the channel
-and builds a 64-state table (5.625 degree steps, levelled gain) at each process corner.
-The specification, its locked limits and the architecture live beside the project (the
-specification's owner keeps them); this repository holds the circuits, benches, trim and
-sign-off configuration.
+complementary binary I/Q current DACs sets the phase (a 7-bit code of two quadrant bits
+and a 5-bit complementary magnitude), and a two-stage driver with a 3-bit gain array
+levels the amplitude. A bias block with power-down feeds them. A Tcl trim measures the
+channel and builds a 64-state table (5.625 degree steps, levelled gain) at each process
+corner. The vector modulator core is drawn in Magic and every channel figure is taken
+with its extracted netlist in place.
 
 ```
             vcm                     vbn_dac                    vbn_d1, vbn_d2
@@ -16,74 +15,101 @@ sign-off configuration.
  rf_in± -||--+-[ RC-CR ]-[ RC-CR ]-> I±,Q± -> [ 4 Gilbert pairs  ] -> vm± -> [ stage 1 (CSA) ] -> [ stage 2 ] -> rf_out±
   100R   Cac   stage 1    stage 2            [ on shared R load ]          [ R load, 3-bit  ]    [ R load    ]   100R || 200fF
  source  cells/ppf.sp                        [ I/Q steering DAC ]          cells/driver.sp
-                                              cells/vm_core.sp
- iref -> cells/bias.sp (power-down by en) -> vbn_dac, vbn_d1, vbn_d2, vcm
+                                              cells/vm_core.sp (drawn: layout/vm_core.tcl)
+ iref -> cells/bias.sp (power-down by en, vcm regulator) -> vbn_dac, vbn_d1, vbn_d2, vcm
  cells/phaser_channel.sp wires the four leaves
 ```
 
 ## Results
 
-First cut, schematic (the vm_core layout is not drawn yet, so the rows that the
-specification marks E are judged on the schematic). Each figure is the worst over the
-conditions named; `signoff sim` prints every value and writes them to
-`build/.../spec/values.csv`. Limits are the specification's (section 6), except the
-headroom row, which is the project's own (DR-4).
+Every channel figure below comes from `make check` (the CI command) and is simulated
+with the extracted vm_core and the schematics of ppf, driver and bias; the signoff
+table marks these rows "on the schematic" because three of the four blocks have no
+layout. Each figure is the worst over the conditions named; `signoff run` writes every
+value to `build/signoff/phaser/spec/values.csv`. Limits are the specification's
+(section 6) unless the row is named as the project's own.
 
-| Row | Figure (worst) | Limit | Where | Command |
+| Row | Figure | Limit | Conditions | Command |
 |---|---|---|---|---|
-| phase_rms | 1.26 deg (tt 0.82-1.04, ss 0.82-1.08, ff 1.19-1.26); untrimmed 4.95-6.91 deg | <= 2.8 deg | tt, ss, ff; each at 1.62/1.98 V x -20/85 C; worst of 2.40/2.44/2.48 GHz | tt: `signoff sim signoff/phaser.toml trim --corner tt`; every corner: `make check` |
-| phase_rms_mismatch | 0.913 deg (30 seeds: 0.775-0.913) | <= 2.8 deg | tt, table rebuilt per seed | same |
-| gain_rms | 0.166 dB (tt 0.085-0.132, ss 0.125-0.162, ff 0.139-0.166); untrimmed 0.079-0.264 dB | <= 0.8 dB (stretch 0.4) | as phase_rms | same |
-| gain_rms_mismatch | 0.150 dB (30 seeds: 0.090-0.150) | <= 0.8 dB | as phase_rms_mismatch | same |
-| s21 (levelled gain) | +7.2 dB (tt 10.7-15.0, ss 12.3-16.2, ff 7.2-14.6) | >= -6 dB (stretch 0) | as phase_rms | same |
-| op1db | -6.86 dBm (tt -6.12/-6.27, ss -6.73/-6.86, ff -5.74/-6.47 at -20/85 C) | >= -8 dBm | every corner, -20 and 85 C, lower of the two bounding pairs | `signoff sim signoff/phaser.toml p1db --corner C` (C = tt, ss, ff) |
-| drv_phase | 0.88 deg (0.62-0.88); range 3.20-3.32 dB, largest step 0.54 dB, monotonic | <= 4 deg | every corner, -20 and 85 C | `signoff sim signoff/phaser.toml drvphase --corner C` |
-| wake | 78.8 ns (tt 61.6/63.6, ss 77.5/78.8, ff 44.8/46.0) | <= 250 ns | every corner, -20 and 85 C | `signoff sim signoff/phaser.toml wake --corner C` |
-| power | 28.7 mW (drv 7) | <= 32 mW | tt | `signoff sim signoff/phaser.toml power --corner tt` |
-| pd_current | 0.050 uA I(vdd), en low | reported | tt, 85 C | same |
-| headroom (project) | 55.6 mV (tt 95.4, ss 55.6, ff 81.8) | >= 50 mV | every corner; 1.62/1.98 V x -20/85 C; drv 7 and drv 0, quiet and full swing | `signoff sim signoff/phaser.toml headroom --corner C` |
+| phase_rms | 1.33 deg worst (tt 0.79-0.91, ss 0.85-1.02, ff 1.06-1.33); untrimmed 4.94-6.89 deg | at most 2.8 deg | tt, ss, ff, each at 1.62/1.98 V and -20/85 C, worst of 2.40/2.44/2.48 GHz | `make check` |
+| phase_rms_typical | 0.846 deg | at most 2.8 deg | tt, 1.8 V, 27 C | `signoff sim signoff/phaser.toml trim --corner tt --at vdd=1.8 --at temp=27 --samples 0` |
+| phase_rms_mismatch | 0.965 deg worst (30 seeds: 0.797-0.965) | at most 2.8 deg | tt, table rebuilt for each seed | `make check` |
+| gain_rms | 0.139 dB worst (tt 0.048-0.064, ss 0.059-0.071, ff 0.074-0.139); untrimmed 0.080-0.241 dB | at most 0.8 dB (stretch 0.4) | as phase_rms | `make check` |
+| gain_rms_mismatch | 0.072 dB worst (30 seeds: 0.038-0.072) | at most 0.8 dB | as phase_rms_mismatch | `make check` |
+| s21 (levelled gain) | +5.20 dB worst (tt 8.6-12.8, ss 10.0-13.8, ff 5.2-12.5) | at least -6 dB (stretch 0) | as phase_rms | `make check` |
+| op1db | -6.89 dBm worst (tt -6.32 to -4.73, ss -5.93 to -4.28, ff -6.89 to -5.00) | at least -8 dBm | every corner at 1.62/1.98 V and -20/85 C, lower of the two bounding pairs | `signoff sim signoff/phaser.toml p1db --corner C` |
+| drv_phase | 0.50 deg worst (0.38-0.50); range 1.35-1.52 dB, steps 0.18-0.24 dB, monotonic | at most 4 deg | as op1db | `signoff sim signoff/phaser.toml drvphase --corner C` |
+| wake | 34.5 ns worst (tt 28.0-30.0, ss 29.2-34.5, ff 26.3-28.4); vcm within 1 % in 22.3-37.5 ns | at most 250 ns | as op1db | `signoff sim signoff/phaser.toml wake --corner C` |
+| power | 27.9 mW (drv 7); 32.0 mW at 1.98 V and 23.8 mW at 1.62 V, reported | at most 32 mW | tt, 1.8 V | `signoff sim signoff/phaser.toml power --corner tt` |
+| pd_current | I(vdd) 0.149 uA with en low; the 50 uA reference still flows from its own pin | reported | tt, 85 C | same |
+| headroom (project) | 66.8 mV worst (ss, 1.62 V, 85 C) | at least 50 mV | every corner, 1.62/1.98 V, -20/85 C; drv 7 and drv 0, quiet and at full swing | `signoff sim signoff/phaser.toml headroom --corner C` |
+| vcm_loop_pm (project) | 64.6 deg worst (ff, 1.98 V, 85 C) | at least 45 deg | as headroom | `signoff sim signoff/phaser.toml bias_loop --corner C` |
+| gain_span (vm_core) | 0.475 dB (tt), 0.300 dB (ss, 1.62 V, 85 C), 0.788 dB (ff, 1.98 V, -20 C) | at most 1.5 dB | extracted vm_core alone, 128 codes at 2.44 GHz | `signoff run signoff/vm_core.toml` |
 | model_agreement, ctrl_bench, ctrl_setup_slack, ctrl_hold_slack, ctrl_drc | not built yet | | | listed in `signoff/pending` |
 
-`make check` runs every row at every corner and the four planted faults (all caught);
-its table is `build/signoff/phaser/spec/table.md`. The per-state table of a run (phase
-and gain error of each of the 64 states, untrimmed beside trimmed) is written by the
-trim bench to `results.md` in its run folder; `make trim` prints it.
+The trim tables use only driver codes 5-7 (for example 6, 14 and 44 states at tt); the
+driver keeps a 1.35-1.52 dB range for seeds and corners, and its lowest code keeps 74 % of
+the stage-1 current so that it no longer sets op1db. The per-state table of a trim run
+(phase and gain error of each state, untrimmed beside trimmed, and the count of states
+at each driver code) is written to `results.md` in its run folder; `make trim` prints it.
+
+## The drawn core
+
+![vm_core layout](doc/vm_core_layout.png)
+
+`layout/vm_core.tcl` places every device of `cells/vm_core.sp` from the kit's Magic
+generators and wires it with explicit shapes. The 31 unit sources sit in a 3 x 11
+common-centroid core with bit 0 at the centre and every other bit point-symmetric about
+it, inside a full ring of dummies; each pair device is split in two halves mirrored
+about the row centre, the load resistors are in A-B-B-A order with end dummies, and the
+gate and output wires run between vss shields. It covers 4312 um2 and extracts to 165
+MOSFETs. `signoff run signoff/vm_core.toml` gives zero DRC errors in the KLayout deck and
+in Magic's full rules, an LVS match, and the gain-span row above; the planted fault
+`unit_wrong_bit` (one unit's drain on the wrong bit) fails LVS. The picture is drawn from
+the built GDS by `make layout-png`.
 
 ## Commands
 
-    make trim     # build the 64-state table at tt and apply it at the four supply and
-                  # temperature extremes; prints the results, untrimmed beside trimmed
-    make check    # the test command (CI runs it): make test, then
-                  # signoff run signoff/phaser.toml, then prints signoff/pending
+    make check    # the test command (CI runs it): make test, make layout, then
+                  # signoff run on signoff/vm_core.toml and signoff/phaser.toml,
+                  # then prints signoff/pending
+    make trim     # build the 64-state table at tt and apply it at 1.8 V, 27 C and at the
+                  # four supply and temperature extremes; prints the results
+    make test     # tcltest cases of the trim, the netlist lookup and the posts
+    make layout   # build/gds/vm_core.gds from layout/vm_core.tcl (Magic, batch)
 
-`make test` runs the trim's tcltest cases alone. `signoff sim signoff/phaser.toml
-BENCH --corner tt` runs one bench at one corner while designing; the block benches
-`blk_ppf`, `blk_vm_core`, `blk_driver` and `blk_driver_p1db` run each leaf against
-stand-ins.
+`signoff sim signoff/phaser.toml BENCH --corner tt` runs one bench at one corner while
+designing; the block benches `blk_ppf`, `blk_vm_core`, `blk_driver` and
+`blk_driver_p1db` run each leaf against stand-ins, and `bias_loop` the vcm regulator's
+loop.
 
 ## Tools this project needs
 
 - `signoff`, the project's sign-off tool (on PATH). Its last line is the verdict, and
   only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is
-  on the pending list `signoff/pending`, which `make check` prints: this first cut ends
-  OPEN, not signed off.
+  on the pending list `signoff/pending`, which `make check` prints. This channel ends
+  OPEN, not signed off: the model and the controller rows are still to be built.
 - ngspice (45, one thread a run) with the SKY130 kit under `$PDK_ROOT`, as `signoff`
   finds them.
+- Magic with the kit's `sky130A.magicrc`, for `make layout`.
 - tclsh 8.6 with tcltest, make and patch. `.ci/run` installs what is missing.
+- `$PYTHON_EXE` with the klayout module, only for `make layout-png`.
 
 ## Layout of the repository
 
 - `cells/` one block a file: `ppf.sp`, `vm_core.sp`, `driver.sp`, `bias.sp`, and the
   wiring-only `phaser_channel.sp`.
-- `benches/` plain ngspice decks (`p1db`, `drvphase`, `wake`, `power`, `headroom`, with
-  Tcl posts), the trim bench `trim.tcl`, the shared fixture `fixture.inc`, and
+- `layout/` the Magic script of the drawn core and the PNG generator.
+- `benches/` plain ngspice decks (`p1db`, `drvphase`, `wake`, `power`, with Tcl posts),
+  the command benches `trim.tcl` and `headroom.tcl`, the shared fixture `fixture.inc`, and
   `blocks/` with the block benches.
-- `tcl/` the trim's procedures (`trim.tcl`) and the carrier demodulation of the posts
+- `tcl/` the trim's procedures (`trim.tcl`), the netlist lookup that finds vm_core's
+  devices by their nets (`netlist.tcl`), and the carrier demodulation of the posts
   (`carrier.tcl`).
-- `tests/` tcltest cases of the trim and the planted faults (`faults/*.patch`, each a
-  deliberate test bug that sign-off applies to a copy).
-- `signoff/` the configuration `phaser.toml`, the locked limits (an unchanged copy) and
-  the pending list.
-- `docs/` `review.md` (the review findings with their tests and runs), `design-notes.md`
-  (each design failure met: cause and fix), `controller.md` (rules for the controller
-  that is still to be built).
+- `tests/` tcltest cases, their inputs in `tests/cases/`, and the planted faults
+  (`faults/*.patch`, each a deliberate test bug that sign-off applies to a copy).
+- `signoff/` the configurations `phaser.toml` and `vm_core.toml`, the locked limits (an
+  unchanged copy) and the pending list.
+- `doc/` `design_review.rst` (the review findings with their fixes and runs),
+  `design-notes.md` (each design failure met: cause and fix), `controller.md` (rules for
+  the controller that is still to be built) and the layout picture.
