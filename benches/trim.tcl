@@ -160,7 +160,7 @@ proc measure_one {seq code drv hi} {
     return $rec
 }
 
-# Measure a batch of {code drv} pairs at a condition and check it .
+# Measure a batch of {code drv} pairs at a condition and check it.
 # cond: temp vdd hi; itot: expected DAC total, or "" to take the batch median.
 proc batch {step pairs cond itot} {
     global seqno records_file
@@ -245,14 +245,13 @@ proc main {} {
     set deck [file join $dir trim.sp]
     set text "* guidebeam_phaser trim bench (written by benches/trim.tcl)
 .include $header
-* build condition: 27 C here, 1.8 V in Vdd; the header's .temp is the apply condition
+* build condition: 27 C here, and vdd is altered to 1.8 V before the first measurement;
+* the header's .temp and vdd are the apply condition
 .temp 27
 .include $netlist
 .include [file join $root cells phaser_channel.sp]
-Xchan rf_inp rf_inn rf_outp rf_outn pvm6 pvm5 pvm4 pvm3 pvm2 pvm1 pvm0 pdrv2 pdrv1 pdrv0 pen iref vdd 0 phaser_channel
-Vdd vdd 0 1.8
+.include [file join $root benches fixture.inc]
 Ven en 0 1.8
-Iref 0 iref 50u
 Vvm6 vm6 0 0
 Vvm5 vm5 0 0
 Vvm4 vm4 0 0
@@ -263,27 +262,10 @@ Vvm0 vm0 0 0
 Vdrv2 drv2 0 0
 Vdrv1 drv1 0 0
 Vdrv0 drv0 0 0
-* logic inputs through a CMOS driver's 1 kohm
-Ren en pen 1k
-Rvm6 vm6 pvm6 1k
-Rvm5 vm5 pvm5 1k
-Rvm4 vm4 pvm4 1k
-Rvm3 vm3 pvm3 1k
-Rvm2 vm2 pvm2 1k
-Rvm1 vm1 pvm1 1k
-Rvm0 vm0 pvm0 1k
-Rdrv2 drv2 pdrv2 1k
-Rdrv1 drv1 pdrv1 1k
-Rdrv0 drv0 pdrv0 1k
-* 100 ohm differential source, EMF vs = 1 (AC only), 50 ohm each leg; each half is
-* referred to ground, so the AC-coupled inputs keep a DC path
+* EMF vs = 1, AC only; each half is referred to ground, so the AC-coupled inputs keep a
+* DC path
 Vsp sp 0 dc 0 ac 0.5
 Vsn sn 0 dc 0 ac 0.5 180
-Rsp sp rf_inp 50
-Rsn sn rf_inn 50
-* load: 100 ohm || 200 fF between the outputs
-Rl rf_outp rf_outn 100
-Cl rf_outp rf_outn 200f
 * read-backs: temperature and the request's sequence number
 Btemp tmp 0 V=temper
 Vseq seq 0 0
@@ -297,14 +279,14 @@ Vseq seq 0 0
 
     # Each measurement solves its operating point from scratch, and the vcm regulator
     # makes Newton fail from zero (gmin stepping, about 270 iterations). Nodesets at the
-    # build condition's values on the nets that no code moves bring that to about 35;
+    # build condition's values on the nets that no code moves bring that to about 30;
     # they are released before the point converges, so results do not depend on them.
     set f [open $deck w]
     puts $f "$text.end"
     close $f
     start_sim $deck
     set nodesets {}
-    foreach line [sim {op "print all"}] {
+    foreach line [sim [list "alter vdd dc=$build_vdd" op "print all"]] {
         if {[regexp {^(\S+) = (\S+)\s*$} $line -> name value] && [regexp $fixed_nets $name]
                 && ![catch {trim::real $value $name} v]} {
             lappend nodesets ".nodeset v($name)=$v"
@@ -324,7 +306,8 @@ Vseq seq 0 0
     dict for {k e} $probes {
         foreach v [regexp -all -inline {@[A-Za-z0-9_.]+\[[A-Za-z0-9_]+\]} $e] { lappend saves $v }
     }
-    sim [list "set num_threads=1" "set numdgt=10" "set noaskquit" "save [join $saves]"]
+    sim [list "set num_threads=1" "set numdgt=10" "set noaskquit" "save [join $saves]" \
+        "alter vdd dc=$build_vdd"]
 
     set build [dict create temp $build_temp vdd $build_vdd hi $build_vdd]
     # step 2: 128 codes at drv 4, code 31 at drv 0..7; predict; 128 codes again
