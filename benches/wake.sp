@@ -34,9 +34,11 @@ wrdata pd_op.txt v(xchan.vcm) v(xchan.vbn_dac) v(xchan.vbn_d1) v(xchan.vbn_d2) v
 * times that: against the 40-point step, t_wake moved by one carrier cycle at most and
 * the settled gain by 0.5 dB, which the relative window does not see, at a third of
 * the run time.
+* 500 ns: the post takes the settled carrier from the last 100 ns and checks it against
+* the 100 ns before
 destroy all
 save v(rf_outp) v(rf_outn) v(xchan.vcm)
-tran 10.245901639p 1000n 0 40.983606557p
+tran 10.245901639p 500n 0 40.983606557p
 linearize v(rf_outp) v(rf_outn) v(xchan.vcm)
 let vout = v(rf_outp) - v(rf_outn)
 wrdata wake.dat vout

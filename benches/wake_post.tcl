@@ -5,6 +5,8 @@ namespace eval wake {
     variable fc 2.44e9
     variable npc 40
     variable t_en 20e-9
+    variable t_end 500e-9
+    variable window 100e-9
 }
 
 # Settling of a sampled waveform (rows of time and value): the final value is the mean of
@@ -35,6 +37,8 @@ proc wake::main {} {
     variable fc
     variable npc
     variable t_en
+    variable t_end
+    variable window
     global env
     set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 
@@ -46,25 +50,28 @@ proc wake::main {} {
         if {abs($v) > 0.05} { carrier::fail "power-down operating point leaves $name at $v V" }
     }
 
-    # vcm to 1% of its 900-1000 ns mean
+    # vcm to 1% of its mean over the last window
+    set t_ref [expr {$t_end - $window}]
+    set t_late [expr {$t_end - 2*$window}]
     set vcm [carrier::read_rows [file join $dir vcm.dat] 2]
-    if {[lindex $vcm end 0] < 999e-9} { carrier::fail "vcm.dat ends before 1000 ns" }
-    lassign [settle $vcm 900e-9 1000e-9 0.01 $t_en] fin ts
+    if {[lindex $vcm end 0] < $t_end - 1e-9} { carrier::fail [format "vcm.dat ends before %g ns" [expr {$t_end*1e9}]] }
+    lassign [settle $vcm $t_ref $t_end 0.01 $t_en] fin ts
     if {$fin < 0.5} { carrier::fail "vcm settles at $fin V" }
     puts [format "vcm_settle_ns = %.2f" [expr {$ts*1e9}]]
 
     # carrier, cycle by cycle; cycle k spans [k, k+1]/fc
     set amps [carrier::cycles [carrier::read_rows [file join $dir wake.dat] 2] 1 $fc $npc]
     set ncyc [llength $amps]
-    set c800 [expr {int(ceil(800e-9*$fc))}]
-    set c900 [expr {int(ceil(900e-9*$fc))}]
-    set c1000 [expr {int(floor(1000e-9*$fc)) - 1}]
-    if {$ncyc <= $c1000} { carrier::fail "only $ncyc carrier cycles in wake.dat" }
-    set ref [carrier::mean $amps $c900 $c1000]
-    set late [carrier::mean $amps $c800 [expr {$c900 - 1}]]
+    set c_late [expr {int(ceil($t_late*$fc))}]
+    set c_ref [expr {int(ceil($t_ref*$fc))}]
+    set c_end [expr {int(floor($t_end*$fc)) - 1}]
+    if {$ncyc <= $c_end} { carrier::fail "only $ncyc carrier cycles in wake.dat" }
+    set ref [carrier::mean $amps $c_ref $c_end]
+    set late [carrier::mean $amps $c_late [expr {$c_ref - 1}]]
     lassign [carrier::compare $late $ref] ddb ddeg
     if {abs($ddb) > 0.05 || abs($ddeg) > 0.3} {
-        carrier::fail "not settled: 800-900 ns differs from 900-1000 ns by $ddb dB and $ddeg deg"
+        carrier::fail [format "not settled: %g-%g ns differs from %g-%g ns by %s dB and %s deg" \
+            [expr {$t_late*1e9}] [expr {$t_ref*1e9}] [expr {$t_ref*1e9}] [expr {$t_end*1e9}] $ddb $ddeg]
     }
 
     # end of the last cycle outside 0.5 dB or 3 degrees of the settled carrier

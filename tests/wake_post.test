@@ -85,8 +85,8 @@ test post-2 {garbled vcm.dat: no figure} {
     string match "no figure:*not a number*" [case p2 $pd_ok {{0 0} {1e-9 0x1f}}]
 } 1
 
-test post-3 {vcm.dat short of 1000 ns: no figure} {
-    string match "no figure:*before 1000 ns*" [case p3 $pd_ok {{0 0} {500e-9 1.4}}]
+test post-3 {vcm.dat short of 500 ns: no figure} {
+    string match "no figure:*before 500 ns*" [case p3 $pd_ok {{0 0} {300e-9 1.4}}]
 } 1
 
 test post-4 {vcm left at 0.3 V in power-down: no figure} {
@@ -98,13 +98,13 @@ test post-5 {vcm figure printed before the carrier is read} {
         [case p5 $pd_ok [wave {rise 1.4 10e-9}]]
 } 1
 
-# the carrier on the bench's grid (40 points a cycle to 1000 ns); the command prefix f gives
+# the carrier on the bench's grid (40 points a cycle to 500 ns); the command prefix f gives
 # its magnitude and phase (deg) at t
 proc carrier {f} {
     set fc 2.44e9
     set pi [expr {acos(-1)}]
     set rows {}
-    for {set n 0} {$n <= 97600} {incr n} {
+    for {set n 0} {$n <= 48800} {incr n} {
         set t [expr {$n/(40.0*$fc)}]
         lassign [{*}$f $t] m p
         lappend rows [format "%.9e %.6e" $t [expr {$m*sin(2*$pi*$fc*$t + $p*$pi/180)}]]
@@ -113,8 +113,8 @@ proc carrier {f} {
 }
 proc grow {tau t} { list [expr {$t < 20e-9 ? 0.0 : 0.05*(1.0 - exp(-($t - 20e-9)/$tau))}] 0.0 }
 proc turn {tau t} { list 0.05 [expr {$t < 20e-9 ? 10.0 : 10.0*exp(-($t - 20e-9)/$tau)}] }
-# settled from 40 ns, then 1 dB high from 300 to 310 ns
-proc late {t} { list [expr {$t < 40e-9 ? 0.0 : ($t >= 300e-9 && $t < 310e-9 ? 0.0561 : 0.05)}] 0.0 }
+# settled from 40 ns, then 1 dB high from 200 to 210 ns
+proc late {t} { list [expr {$t < 40e-9 ? 0.0 : ($t >= 200e-9 && $t < 210e-9 ? 0.0561 : 0.05)}] 0.0 }
 proc crawl {t} { list [expr {0.05*(1.0 - exp(-$t/400e-9))}] 0.0 }
 
 proc wake_case {name f} {
@@ -142,10 +142,10 @@ test wake-3 {phase 10 deg decaying with 10 ns is within 3 deg after 12.0 ns} {
 } 1
 
 test wake-4 {a late excursion counts, not the first entry} {
-    expr {abs([t_wake [wake_case w4 late]] - 290.0) < 0.5}
+    expr {abs([t_wake [wake_case w4 late]] - 190.0) < 0.5}
 } 1
 
-test wake-5 {a carrier still moving at 1 us gives no figure} {
+test wake-5 {a carrier still moving at the end of the run gives no figure} {
     set out [wake_case w5 crawl]
     list [t_wake $out] [string match "*no figure: not settled*" $out]
 } {none 1}

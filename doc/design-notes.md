@@ -191,3 +191,11 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   moves up to 0.5 dB, which the relative window does not see; the planted slow pole
   still leaves no wake figure. op1db reads 0.06 dB lower at three conditions (ff 1.62 V
   85 C -6.893 against -6.833 dBm). Wake runs in 1.3 min.
+- **The landed check took 30.5 min on a clean clone, over its 30 min aim, with the model
+  and the controller still to come.** The wake transient ran 1 us although every
+  condition wakes in under 40 ns, and the planted slow bias pole reruns it at all 12
+  conditions. Fix: the run ends at 500 ns; the settled carrier is the mean of 400-500 ns
+  and must agree with 300-400 ns (0.05 dB, 0.3 deg). Checked with `signoff sim
+  signoff/phaser.toml wake`: tt 1.8 V 27 C 28.77 ns as before; ss 1.62 V 85 C 34.10 ns
+  (34.51 ns with the 1 us run); the planted slow pole still leaves no figure at the 8
+  conditions of tt and ff that were run.
