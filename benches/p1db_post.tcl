@@ -29,6 +29,28 @@ proc p1db::one_db {gains outs} {
 
 proc p1db::db {x} { return [expr {20*log10($x)}] }
 
+# Carrier amplitude of vin, vvm, vs1 and vout at each input step (the mean over the
+# second half of the step's cycles), as a dict of lists.
+proc p1db::levels {path} {
+    variable fc
+    variable npc
+    variable nstep
+    variable cps
+    set rows [carrier::read_rows $path 8]
+    set out [dict create]
+    foreach {name col} {vin 1 vvm 3 vs1 5 vout 7} {
+        set amps [carrier::cycles $rows $col $fc $npc]
+        if {[llength $amps] < $nstep*$cps} { carrier::fail "[file tail $path]: [llength $amps] cycles, $nstep*$cps needed" }
+        set levels {}
+        for {set k 0} {$k < $nstep} {incr k} {
+            set c [carrier::mean $amps [expr {$k*$cps + $cps/2}] [expr {$k*$cps + $cps - 1}]]
+            lappend levels [carrier::mag $c]
+        }
+        dict set out $name $levels
+    }
+    return $out
+}
+
 proc p1db::main {} {
     variable fc
     variable npc
@@ -39,16 +61,7 @@ proc p1db::main {} {
 
     set figures {}
     foreach pair {a b} {
-        set rows [carrier::read_rows [file join $dir p1db_$pair.dat] 8]
-        foreach {name col} {vin 1 vvm 3 vs1 5 vout 7} {
-            set amps [carrier::cycles $rows $col $fc $npc]
-            if {[llength $amps] < $nstep*$cps} { carrier::fail "p1db_$pair.dat: [llength $amps] cycles, $nstep*$cps needed" }
-            set lv($name) {}
-            for {set k 0} {$k < $nstep} {incr k} {
-                set c [carrier::mean $amps [expr {$k*$cps + $cps/2}] [expr {$k*$cps + $cps - 1}]]
-                lappend lv($name) [carrier::mag $c]
-            }
-        }
+        array set lv [levels [file join $dir p1db_$pair.dat]]
         # channel
         set s21 {}
         set pout {}

@@ -33,9 +33,23 @@ proc wake::settle {rows tf0 tf1 tol t0} {
     return [list $fin [expr {max(0.0, $last - $t0)}]]
 }
 
-proc wake::main {} {
+# The carrier cycle by cycle (cycle k spans [k, k+1]/fc), its settled mean over the last
+# window, and its mean over the window before: {amps ref late}.
+proc wake::track {path} {
     variable fc
     variable npc
+    variable t_end
+    variable window
+    set amps [carrier::cycles [carrier::read_rows $path 2] 1 $fc $npc]
+    set c_late [expr {int(ceil(($t_end - 2*$window)*$fc))}]
+    set c_ref [expr {int(ceil(($t_end - $window)*$fc))}]
+    set c_end [expr {int(floor($t_end*$fc)) - 1}]
+    if {[llength $amps] <= $c_end} { carrier::fail "only [llength $amps] carrier cycles in [file tail $path]" }
+    return [list $amps [carrier::mean $amps $c_ref $c_end] [carrier::mean $amps $c_late [expr {$c_ref - 1}]]]
+}
+
+proc wake::main {} {
+    variable fc
     variable t_en
     variable t_end
     variable window
@@ -59,15 +73,8 @@ proc wake::main {} {
     if {$fin < 0.5} { carrier::fail "vcm settles at $fin V" }
     puts [format "vcm_settle_ns = %.2f" [expr {$ts*1e9}]]
 
-    # carrier, cycle by cycle; cycle k spans [k, k+1]/fc
-    set amps [carrier::cycles [carrier::read_rows [file join $dir wake.dat] 2] 1 $fc $npc]
+    lassign [track [file join $dir wake.dat]] amps ref late
     set ncyc [llength $amps]
-    set c_late [expr {int(ceil($t_late*$fc))}]
-    set c_ref [expr {int(ceil($t_ref*$fc))}]
-    set c_end [expr {int(floor($t_end*$fc)) - 1}]
-    if {$ncyc <= $c_end} { carrier::fail "only $ncyc carrier cycles in wake.dat" }
-    set ref [carrier::mean $amps $c_ref $c_end]
-    set late [carrier::mean $amps $c_late [expr {$c_ref - 1}]]
     lassign [carrier::compare $late $ref] ddb ddeg
     if {abs($ddb) > 0.05 || abs($ddeg) > 0.3} {
         carrier::fail [format "not settled: %g-%g ns differs from %g-%g ns by %s dB and %s deg" \
