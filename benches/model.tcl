@@ -1,10 +1,3 @@
-# The model's parameters come from three block simulations at the run's corner and
-# condition: the ppf with the vm_core gates as its load at every unit split, the four
-# pairs of vm_core driven from ideal I-only and Q-only sources at every unit count, and
-# the driver from vm to the loaded output at every driver code. The transistors' own
-# trimmed phase RMS comes from benches/trim.tcl, run as a child in its own folder while
-# the block simulations run.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl trim.tcl]
 source [file join $root tcl netlist.tcl]
@@ -18,8 +11,7 @@ set sign_switches {
     iqn {vm5 tqn sq}
 }
 
-# beams: 2 degrees and 0.25 dB of element error, about what routing and the antenna
-# feed add to a trimmed channel
+# beams: element errors assumed for the routing and antenna feed beyond the channel
 set beam_angles {0 15 30 45}
 set beam_trials 25
 set beam_seed 1
@@ -107,8 +99,10 @@ proc measure_lines {kind seq code drv hi probes} {
     return $out
 }
 
-# The circuit of each deck. ppf: the channel's fixture, read at the ppf's outputs. The
-# others: bias, vm_core and driver with the channel load, gates driven on the bias's vcm.
+# The circuit of each deck. ppf: the channel's fixture, read at the ppf's outputs, so the
+# ppf sees the vm_core gates at each unit split. pairs_i, pairs_q: bias, vm_core and the
+# driver with the channel load, one side's gates driven 1 V differential on the bias's
+# vcm. driver: as pairs_i at code 31, read as output over vm.
 proc deck_circuit {kind} {
     global root
     set codes "Ven en 0 {vdd}
@@ -224,8 +218,9 @@ proc on_output {name chan limit} {
 }
 
 proc start {name cmd limit errfile} {
-    global out procs
+    global out procs errfiles
     set out($name) {}
+    set errfiles($name) $errfile
     set chan [open "|$cmd 2>[list $errfile]" r]
     fconfigure $chan -blocking 0 -buffering line
     dict set procs $name $chan
@@ -248,6 +243,15 @@ proc wait_for {name} {
     return [lindex $done($name) 0]
 }
 
+# A process's standard error, as lines.
+proc errors_of {name} {
+    global errfiles
+    if {[catch {open $errfiles($name) r} f]} { fail "$name: no standard error file" }
+    set lines [split [read $f] \n]
+    close $f
+    return $lines
+}
+
 # ---- main ----------------------------------------------------------------------------------------
 
 proc main {} {
@@ -266,7 +270,9 @@ proc main {} {
     set procs [dict create]
     set waiting {}
 
-    # the transistors' trim, in its own folder
+    # The transistors' trim runs as a child in its own folder while the block decks run.
+    # It builds its table at 1.8 V, 27 C and applies it at the header's condition; the
+    # model is built and applied at the header's condition, the same at tt.
     set trimdir [file join $dir trim]
     set blockdir [file join $dir blocks]
     file delete -force $trimdir $blockdir
@@ -314,7 +320,7 @@ proc main {} {
         puts $log [join $out($kind) \n]
         close $log
         if {$status ne "0"} { fail "$kind: ngspice failed: $status (see blocks/$kind.log)" }
-        set bad [model::sim_errors $out($kind)]
+        set bad [model::sim_errors [concat $out($kind) [errors_of $kind]]]
         if {[llength $bad]} { fail "$kind: ngspice: [lindex $bad 0] (see blocks/$kind.log)" }
         if {[catch {model::parse_records $out($kind)} recs]} { fail "$kind: $recs" }
         if {[catch {model::check_block $recs $req($kind) $cond $values($kind)} checked]} { fail "$kind: $checked" }
@@ -372,7 +378,10 @@ proc main {} {
     set log [open [file join $trimdir trim.log] w]
     puts $log [join $out(trim) \n]
     close $log
-    if {$status ne "0"} { fail "child trim failed: $status (see trim/trim.log)" }
+    if {$status ne "0"} {
+        set last [lindex [lsearch -all -inline -not [errors_of trim] {}] end]
+        fail "child trim failed: $last (see trim/trim.log and trim/trim.err)"
+    }
     set channel ""
     foreach line $out(trim) {
         if {[regexp {^phase_rms_deg = (\S+)$} $line -> v]} { set channel $v }

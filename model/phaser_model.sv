@@ -3,7 +3,7 @@ module phaser_model (
     input  logic [6:0] vm,
     input  logic [2:0] drv,
     input  real        freq_ghz,     // 2.40, 2.44 or 2.48
-    output real        gain_db,      // S21 in dB (architecture section 2)
+    output real        gain_db,      // S21 in dB, 100 ohm ports
     output real        phase_deg
 );
 

@@ -160,14 +160,14 @@ proc model::check_block {records requests cond values} {
         set ioff [dict get $n [expr {($code & 64) ? "iip" : "iin"}]]
         set qon [dict get $n [expr {($code & 32) ? "iqn" : "iqp"}]]
         set qoff [dict get $n [expr {($code & 32) ? "iqp" : "iqn"}]]
+        if {$ioff > $tol_off * $tot || $qoff > $tol_off * $tot} {
+            error "check: $id an off pair carries current: sign not applied"
+        }
         if {abs($ion / $tot - $a / double($units)) > $tol_share} {
             error "check: $id I share [format %.4f [expr {$ion / $tot}]] does not match a/31 = [format %.4f [expr {$a / double($units)}]]"
         }
         if {abs(($ion + $qon) / $tot - 1.0) > $tol_share} {
             error "check: $id the on pairs carry [format %.4f [expr {($ion + $qon) / $tot}]] of the total"
-        }
-        if {$ioff > $tol_off * $tot || $qoff > $tol_off * $tot} {
-            error "check: $id an off pair carries current: sign not applied"
         }
     }
     return $out
