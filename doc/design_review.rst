@@ -152,3 +152,37 @@ Review of the first schematic channel
      - high
      - Both benches find vm_core's devices by the nets they join (nets keep their schematic names), sum each sign-switch finger's channel current, and take each finger's vds along its own drain.
      - Trim and headroom on the extracted core at every corner (phaser); the trim's read-back checks are unchanged.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside the check at the crossings that the
+specification's ranges allow: slow transistors with low-R, low-C passives, fast
+transistors with high-R, high-C passives, and the skewed sf and fs corners, each at
+1.62/1.98 V and -20/85 C, beside the locked corners (``make crossed``; record in
+``doc/records/crossed.md``). The locked corners stay as they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X-1
+     - The vcm regulator's sense device leaves saturation with fast transistors and high-R resistors at 85 C, 1.98 V (headroom -59 mV; the loop's gain falls to 7.4 dB from 24-39 dB), and keeps 22 mV at sf, 85 C, 1.98 V. Its source follows the tail-stack resistor up while the gain stage's Vgs, which holds its drain, falls.
+     - medium
+     - None yet. Three attempts (a longer gain stage, a wider diode load, a larger standing current) each cost either vcm settling (114-137 ns against 37 ns) or the output device's headroom at the locked ss corner (11.6-26.8 mV); design notes. A tail reference that follows the transistors instead of the resistor remains. Listed in ``signoff/pending``.
+     - ``make crossed``: headroom and bias_loop at the crossed corners.
+   * - X-2
+     - The DAC unit sources keep 8.5 mV above Vdsat with slow transistors and low-R resistors at 85 C, 1.62 V: the tail voltage follows the resistor corner (about 13 %, 160 mV) inside a window of about 130 mV at 1.62 V.
+     - medium
+     - As X-1, the same reference; listed in ``signoff/pending``.
+     - ``make crossed``: headroom.
+   * - X-3
+     - The stage-2 pair keeps 49.3 mV with fast transistors and high-R resistors at -20 C, 1.98 V.
+     - low
+     - None; 0.7 mV under the project's line, listed in ``signoff/pending``.
+     - ``make crossed``: headroom.

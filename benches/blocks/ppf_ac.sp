@@ -23,6 +23,8 @@ let vq=v(qp)-v(qn)
 let loss=db(2*vi)
 let imb=db(vq)-db(vi)
 let qerr=(cph(vq)-cph(vi))*180/pi-90
+let qabs=vecmax(abs(qerr))
+echo "ppf_quad_err_worst_deg = $&qabs"
 let k=0
 while k < 3
   let f=frequency[k]/1e6

@@ -199,3 +199,50 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   signoff/phaser.toml wake`: tt 1.8 V 27 C 28.77 ns as before; ss 1.62 V 85 C 34.10 ns
   (34.51 ns with the 1 us run); the planted slow pole still leaves no figure at the 8
   conditions of tt and ff that were run.
+- **The model's polyphase figures depend on the code.** Loaded by vm_core at tt, the
+  ppf's quadrature error runs from -1.6 deg (a = 0) to +2.4 deg (a = 31) and its
+  imbalance from -0.49 to +0.56 dB. Cause: the gates of a pair that carries no current
+  load about 54 fF against about 70 fF. Fix: the model keeps the ppf's I and Q gains for
+  every split a, and its ppf rows are taken at the balanced split (a = 15 and 16), where
+  both sides carry current.
+- **The planted wrong-pole capacitor barely moves the transistors' trim** (0.80 deg with
+  it, 0.85 deg without): the trim picks around it. Only the model's ppf quadrature
+  figure (4.54 deg against its 3 deg line) catches it.
+- **A printed value in the model bench came back split by a message** ("gi0 =
+  -3.877411Note: ..."). Cause: ngspice's stderr and stdout shared one pipe. Fix: stderr
+  goes to a file, which is searched for errors too, since ngspice exits 0 after an
+  error in a control block.
+- **Icarus 13 gaps met in the model's parameter reader:** no `string.getc()` (strings
+  are indexed), a `case` on strings fails at run time, and `$sscanf %d` takes `x` and
+  `031`, so every field is checked character by character.
+- **At crossed corners three devices fall under the 50 mV headroom line** (`make
+  crossed`: each block's shortest bench at ss and ff transistors with the opposite
+  resistor and capacitor corner, and at sf and fs, each at 1.62/1.98 V and -20/85 C;
+  record in `doc/records/crossed.md`). The vcm regulator's sense device leaves
+  saturation with fast transistors and high-R resistors at 85 C, 1.98 V (-59 mV) and at
+  sf, 85 C, 1.98 V (22 mV); the DAC unit sources keep 8.5 mV with slow transistors and
+  low-R resistors at 85 C, 1.62 V; the stage-2 pair keeps 49.3 mV with fast transistors
+  and high-R resistors at -20 C, 1.98 V. Every other row run there holds (vcm loop phase
+  margin 59.9 deg or more, driver phase spread 0.56 deg or less, polyphase quadrature
+  within 2.7 deg, vm_core quadrature). Cause: the regulator's tail-stack stand-in is a
+  res_high_po resistor, so the tail voltage follows the resistor corner (about 13 %)
+  while the window it must sit in at 1.62 V follows the transistors. At ss, 85 C,
+  1.62 V that window is about 130 mV wide between the output device's saturation above
+  and the unit sources below, and the resistor spread alone moves the tail by about
+  160 mV. The sense device's drain is held by the gain stage's Vgs, which falls at fast,
+  hot corners while the resistor raises its source. Attempts, each run with the headroom
+  bench at the crossed and locked corners and the wake bench at ss, 85 C, 1.62 V:
+  1. Gain stage at l=2 (tail resistor 63 to 65.5 um to keep vcm): the sense device
+     keeps 64.8 mV, but the gain stage's largest current falls four times and vcm
+     settles in 114 ns instead of 37 ns (wake 71.8 ns).
+  2. Gain stage at l=0.5 with its diode load four times wider (2.5:1 output mirror):
+     the same margin, and vcm settles in 137 ns, since the output mirror's ratio sets
+     the charging current.
+  3. Standing current of the output 100 uA, then 50 uA (the gain stage runs at a tenth
+     of it): the sense device is fixed at 100 uA, but the output device then keeps
+     11.6 mV (100 uA) or 26.8 mV (50 uA) at the locked ss corner, 85 C, 1.62 V, against
+     66.8 mV.
+  The bias stays as it was; the three cases are listed in `signoff/pending`. A tail
+  reference that tracks the transistors instead of the resistor (a replica of the unit
+  source and switch) is the fix that remains; it changes vcm at every corner and needs
+  the whole check again.
