@@ -11,8 +11,10 @@ CROSSED := benches/crossed.toml
 XCORNERS := ss_lowrc,ff_highrc,sf,fs,tt,ss,ff
 PLOTRUN  := build/plots/run/spec
 PLOTAT   := tt_temp_27.0_vdd_1.8
+FLOWDIR := $(CURDIR)/build/flow
+FLOW_CORES ?= 3
 
-.PHONY: trim test check pending layout layout-png model-params beams crossed plots
+.PHONY: trim test check pending layout layout-png flow model-params beams crossed plots
 
 trim: layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0
@@ -21,8 +23,8 @@ trim: layout
 test:
 	$(TCLSH) tests/all.tcl
 
-# the layout is built from source before either configuration is judged
-check: test layout
+# the layouts are built from source before either configuration is judged
+check: test layout flow
 	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 	@echo "---- signoff/pending: open items ----"
@@ -36,6 +38,12 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds/vm_core.gds doc/vm_core_layout.png
+
+# the controller through the kit's stock sky130hd flow, always from a clean folder
+flow:
+	rm -rf $(FLOWDIR)
+	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	    WORK_HOME=$(FLOWDIR) NUM_CORES=$(FLOW_CORES)
 
 # the model's parameters and trim table at tt, for the controller bench and make beams
 model-params: layout
