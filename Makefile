@@ -14,7 +14,7 @@ PLOTAT   := tt_temp_27.0_vdd_1.8
 FLOWDIR := $(CURDIR)/build/flow
 FLOW_CORES ?= 3
 
-.PHONY: trim test check pending layout layout-png flow model-params beams crossed plots
+.PHONY: trim test check core pending layout layout-png flow model-params beams crossed plots
 
 trim: layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0
@@ -23,11 +23,18 @@ trim: layout
 test:
 	$(TCLSH) tests/all.tcl
 
-# the layouts are built from source before either configuration is judged
-check: test layout flow
-	$(SIGNOFF) run $(CORE)
+# the layouts are built from source before either configuration is judged; the drawn
+# core is judged while the controller's flow runs
+check:
+	$(MAKE) --no-print-directory -j3 --output-sync=target test core flow
 	$(SIGNOFF) run $(CONFIG)
 	@echo "---- signoff/pending: open items ----"
+	@cat signoff/pending
+
+core: layout
+	$(SIGNOFF) run $(CORE)
+
+pending: open items ----"
 	@cat signoff/pending
 
 pending:
