@@ -85,7 +85,7 @@ Review of the plan
      - The serial port could sample the next bit: sdi taken raw at a synchronised sclk edge is two clock cycles late at sclk = clk/4.
      - high
      - sclk, sdi and cs_n pass the same two-flop synchroniser (doc/controller.md).
-     - Not built yet: the controller bench at sclk = clk/4 with random phase is on the pending list (ctrl_dr13_test).
+     - Bench ctrl: sclk at clk/4 with a random phase against clk for every frame (fixed seed), on the RTL and the flow's netlist; row ctrl_bench (phaser). A hand-made variant that took sdi raw at the synchronised edge failed the bench's code checks.
 
 Second review of the plan
 -------------------------
@@ -103,7 +103,7 @@ Second review of the plan
      - A good frame clears err, so a table load that lost an entry ends with err low while one state keeps an old code. This held for the plan as written.
      - high
      - err stays set until reset or err_clr, whatever frames follow (doc/controller.md).
-     - Not built yet: the controller bench is to load 64 frames with one short frame inside and see err high at the end (pending ctrl_err_sticky).
+     - Bench ctrl loads 64 frames with a 15-bit frame for state 37 inside and checks err high at the end and entry 37 unchanged, on the RTL and the flow's netlist; the planted fault ctrl_good_frame_clears_err (a good frame clears err) fails row ctrl_bench (phaser).
    * - 2
      - Unused array current joined above the stage-1 load resistors would let the stage-1 output common mode rise about 160 mV at drv 0 and push stage 2 towards triode; the headroom bench ran only at full code.
      - high
@@ -136,7 +136,7 @@ Review of the first schematic channel
      - vcm was driven through about 5.9 kohm: a 31-38 ns time constant, with the DAC tail nodes in triode until about 100 ns after en.
      - medium
      - A vcm regulator (sense copy of the pair, gain stage, 10:1 PMOS output): generator 392-602 ohm, network time constant 6.3-11.2 ns.
-     - Bench wake prints vcm_settle_ns beside t_wake_ns (22.3-37.5 ns over the 12 conditions, with t_wake 26.3-34.5 ns); project row vcm_loop_pm holds the loop's phase margin at 45 deg or more (phaser).
+     - Bench wake prints vcm_settle_ns beside t_wake_ns (22.3-37.5 ns over the 12 conditions, with t_wake 26.3-34.1 ns); project row vcm_loop_pm holds the loop's phase margin at 45 deg or more (phaser).
    * - R-4
      - The power-down figure left out the 50 uA reference that still flows.
      - low

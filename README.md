@@ -22,36 +22,45 @@ with its extracted netlist in place.
 
 ## Results
 
-Every channel figure below comes from `make check` (the CI command) and is simulated
+The channel figures below come from `make check` (the CI command). They are simulated
 with the extracted vm_core and the schematics of ppf, driver and bias; the signoff
 table marks these rows "on the schematic" because three of the four blocks have no
-layout. Each figure is the worst over the conditions named; `signoff run` writes every
+layout. Each figure is the worst over the conditions named, and `signoff run` writes every
 value to `build/signoff/phaser/spec/values.csv`. Limits are the specification's
-(section 6) unless the row is named as the project's own.
+(section 6) unless the row is named as the project's own. The datasheet
+(`doc/datasheet.md`) gives the same figures with the trim procedure and the plots.
 
-| Row | Figure | Limit | Conditions | Command |
+| Row | Figure | Limit | Conditions | Source and command |
 |---|---|---|---|---|
-| phase_rms | 1.33 deg worst (tt 0.79-0.91, ss 0.85-1.02, ff 1.06-1.33); untrimmed 4.94-6.89 deg | at most 2.8 deg | tt, ss, ff, each at 1.62/1.98 V and -20/85 C, worst of 2.40/2.44/2.48 GHz | `make check` |
-| phase_rms_typical | 0.846 deg | at most 2.8 deg | tt, 1.8 V, 27 C | `signoff sim signoff/phaser.toml trim --corner tt --at vdd=1.8 --at temp=27 --samples 0` |
-| phase_rms_mismatch | 0.965 deg worst (30 seeds: 0.797-0.965) | at most 2.8 deg | tt, table rebuilt for each seed | `make check` |
-| gain_rms | 0.139 dB worst (tt 0.048-0.064, ss 0.059-0.071, ff 0.074-0.139); untrimmed 0.080-0.241 dB | at most 0.8 dB (stretch 0.4) | as phase_rms | `make check` |
-| gain_rms_mismatch | 0.072 dB worst (30 seeds: 0.038-0.072) | at most 0.8 dB | as phase_rms_mismatch | `make check` |
-| s21 (levelled gain) | +5.20 dB worst (tt 8.6-12.8, ss 10.0-13.8, ff 5.2-12.5) | at least -6 dB (stretch 0) | as phase_rms | `make check` |
-| op1db | -6.89 dBm worst (tt -6.32 to -4.73, ss -5.93 to -4.28, ff -6.89 to -5.00) | at least -8 dBm | every corner at 1.62/1.98 V and -20/85 C, lower of the two bounding pairs | `signoff sim signoff/phaser.toml p1db --corner C` |
-| drv_phase | 0.50 deg worst (0.38-0.50); range 1.35-1.52 dB, steps 0.18-0.24 dB, monotonic | at most 4 deg | as op1db | `signoff sim signoff/phaser.toml drvphase --corner C` |
-| wake | 34.5 ns worst (tt 28.0-30.0, ss 29.2-34.5, ff 26.3-28.4); vcm within 1 % in 22.3-37.5 ns | at most 250 ns | as op1db | `signoff sim signoff/phaser.toml wake --corner C` |
-| power | 27.9 mW (drv 7); 32.0 mW at 1.98 V and 23.8 mW at 1.62 V, reported | at most 32 mW | tt, 1.8 V | `signoff sim signoff/phaser.toml power --corner tt` |
-| pd_current | I(vdd) 0.149 uA with en low; the 50 uA reference still flows from its own pin | reported | tt, 85 C | same |
-| headroom (project) | 66.8 mV worst (ss, 1.62 V, 85 C) | at least 50 mV | every corner, 1.62/1.98 V, -20/85 C; drv 7 and drv 0, quiet and at full swing | `signoff sim signoff/phaser.toml headroom --corner C` |
-| vcm_loop_pm (project) | 64.6 deg worst (ff, 1.98 V, 85 C) | at least 45 deg | as headroom | `signoff sim signoff/phaser.toml bias_loop --corner C` |
-| gain_span (vm_core) | 0.475 dB (tt), 0.300 dB (ss, 1.62 V, 85 C), 0.788 dB (ff, 1.98 V, -20 C) | at most 1.5 dB | extracted vm_core alone, 128 codes at 2.44 GHz | `signoff run signoff/vm_core.toml` |
-| model_agreement, ctrl_bench, ctrl_setup_slack, ctrl_hold_slack, ctrl_drc | not built yet | | | listed in `signoff/pending` |
+| phase_rms | 1.33 deg worst (tt 0.79-0.91, ss 0.85-1.02, ff 1.06-1.33); untrimmed 4.94-6.89 deg | at most 2.8 deg | tt, ss, ff, each at 1.62/1.98 V and -20/85 C, worst of 2.40/2.44/2.48 GHz | extracted core, `make check` |
+| phase_rms_typical | 0.846 deg | at most 2.8 deg | tt, 1.8 V, 27 C | extracted core, `make check` or `make trim` |
+| phase_rms_mismatch | 0.965 deg worst (30 seeds: 0.797-0.965) | at most 2.8 deg | tt, table rebuilt for each seed | extracted core, `make check` |
+| gain_rms | 0.139 dB worst (tt 0.048-0.064, ss 0.059-0.071, ff 0.074-0.139); untrimmed 0.080-0.241 dB | at most 0.8 dB (stretch 0.4) | as phase_rms | extracted core, `make check` |
+| gain_rms_mismatch | 0.072 dB worst (30 seeds: 0.038-0.072) | at most 0.8 dB | as phase_rms_mismatch | extracted core, `make check` |
+| s21 (levelled gain) | +5.20 dB worst (tt 8.6-12.8, ss 10.0-13.8, ff 5.2-12.5) | at least -6 dB (stretch 0) | as phase_rms | extracted core, `make check` |
+| op1db | -6.89 dBm worst (tt -6.32 to -4.73, ss -5.93 to -4.28, ff -6.89 to -5.00) | at least -8 dBm | every corner at 1.62/1.98 V and -20/85 C, lower of the two bounding pairs | extracted core, transient, `make check` |
+| drv_phase | 0.50 deg worst (0.38-0.50); range 1.35-1.52 dB, steps 0.21-0.24 dB, monotonic | at most 4 deg | as op1db | extracted core, `make check` |
+| wake | 34.1 ns worst (tt 28.0-30.0, ss 29.2-34.1, ff 26.3-28.4); vcm within 1 % in 22.3-37.5 ns | at most 250 ns | as op1db | extracted core, transient, `make check` |
+| wake_typical (project) | 28.8 ns | at most 100 ns | tt, 1.8 V, 27 C | extracted core, transient, `make check` |
+| power | 27.9 mW (drv 7); 32.0 mW at 1.98 V and 23.8 mW at 1.62 V, reported | at most 32 mW | tt, 1.8 V | extracted core, transient, `make check` |
+| pd_current | I(vdd) 0.149 uA with en low; the 50 uA reference still flows from its own pin | reported | tt, 85 C | extracted core, transient, `make check` |
+| headroom (project) | 66.8 mV worst (ss, 1.62 V, 85 C) | at least 50 mV | every corner, 1.62/1.98 V, -20/85 C; drv 7 and drv 0, quiet and at full swing | extracted core, `make check` |
+| vcm_loop_pm (project) | 64.6 deg worst (ff, 1.98 V, 85 C) | at least 45 deg | as headroom | extracted core, `make check` |
+| model_agreement | 0.011 deg (model 0.835 deg, transistors 0.846 deg) | at most 1 deg | tt, 1.8 V, 27 C | model from block simulations against the extracted core, `make check` |
+| model_ppf_quadrature, model_ppf_balance (project) | 0.33 deg, 0.039 dB | at most 3 deg, 0.5 dB | tt, balanced split, 2.40-2.48 GHz | model, `make check` |
+@@CTRLROWS@@
+| gain_span (vm_core) | 0.475 dB (tt), 0.300 dB (ss, 1.62 V, 85 C), 0.788 dB (ff, 1.98 V, -20 C) | at most 1.5 dB | extracted vm_core alone, 128 codes at 2.44 GHz | extracted, `signoff run signoff/vm_core.toml` |
 
 The trim tables use only driver codes 5-7 (for example 6, 14 and 44 states at tt); the
 driver keeps a 1.35-1.52 dB range for seeds and corners, and its lowest code keeps 74 % of
 the stage-1 current so that it no longer sets op1db. The per-state table of a trim run
 (phase and gain error of each state, untrimmed beside trimmed, and the count of states
 at each driver code) is written to `results.md` in its run folder; `make trim` prints it.
+
+At crossed corners (slow transistors with low-R passives, fast with high-R, sf and fs),
+run outside the check by `make crossed`, three devices fall under the project's 50 mV
+headroom line; they are listed in `signoff/pending` and `doc/design_review.rst` (X-1 to
+X-3), and the record is `doc/records/crossed.md`.
 
 ## The drawn core
 
@@ -70,13 +79,19 @@ the built GDS by `make layout-png`.
 
 ## Commands
 
-    make check    # the test command (CI runs it): make test, make layout, then
-                  # signoff run on signoff/vm_core.toml and signoff/phaser.toml,
-                  # then prints signoff/pending
-    make trim     # build the 64-state table at tt and apply it at 1.8 V, 27 C and at the
-                  # four supply and temperature extremes; prints the results
-    make test     # tcltest cases of the trim, the netlist lookup and the posts
-    make layout   # build/gds/vm_core.gds from layout/vm_core.tcl (Magic, batch)
+    make check     # the test command (CI runs it): make test, the drawn core and its
+                   # signoff run beside the controller's flow, then signoff run on
+                   # signoff/phaser.toml, then prints signoff/pending
+    make trim      # build the 64-state table at tt and apply it at 1.8 V, 27 C and at the
+                   # four supply and temperature extremes; prints the results
+    make test      # tcltest cases of the trim, the netlist lookup, the posts, the model's
+                   # parameter reader and the controller bench's parsers
+    make layout    # build/gds/vm_core.gds from layout/vm_core.tcl (Magic, batch)
+    make flow      # the controller through the kit's sky130hd flow, into build/flow
+    make model-params  # the model's parameters and trim table at tt (model/*_tt.txt)
+    make beams     # a thousand beam trials with the model; record doc/records/beams_tt.md
+    make crossed   # each block's shortest bench at crossed corners; doc/records/crossed.md
+    make plots     # the datasheet's plots into doc/plots (needs gnuplot)
 
 `signoff sim signoff/phaser.toml BENCH --corner tt` runs one bench at one corner while
 designing; the block benches `blk_ppf`, `blk_vm_core`, `blk_driver` and
@@ -87,29 +102,39 @@ loop.
 
 - `signoff`, the project's sign-off tool (on PATH). Its last line is the verdict, and
   only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is
-  on the pending list `signoff/pending`, which `make check` prints. This channel ends
-  OPEN, not signed off: the model and the controller rows are still to be built.
+  on the pending list `signoff/pending`, which `make check` prints.
 - ngspice (45, one thread a run) with the SKY130 kit under `$PDK_ROOT`, as `signoff`
   finds them.
 - Magic with the kit's `sky130A.magicrc`, for `make layout`.
-- tclsh 8.6 with tcltest, make and patch. `.ci/run` installs what is missing.
-- `$PYTHON_EXE` with the klayout module, only for `make layout-png`.
+- Icarus Verilog (`iverilog`, `vvp`, SystemVerilog 2012) for the model and the
+  controller bench.
+- OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys, OpenROAD and KLayout, for
+  `make flow` and the controller's timing and DRC bench; `$PYTHON_EXE` with the klayout
+  module for that DRC run and for `make layout-png`.
+- tclsh 8.6 with tcltest, make and patch. `.ci/run` installs what is missing and checks
+  the rest. gnuplot only for `make plots`.
 
 ## Layout of the repository
 
 - `cells/` one block a file: `ppf.sp`, `vm_core.sp`, `driver.sp`, `bias.sp`, and the
   wiring-only `phaser_channel.sp`.
 - `layout/` the Magic script of the drawn core and the PNG generator.
+- `rtl/` the controller `phaser_ctrl.sv` and its self-checking bench.
+- `flow/` the controller's flow configuration and constraints for the kit's sky130hd
+  flow.
+- `model/` the real-number model `phaser_model.sv`, its sweep, the beam trials, and the
+  generated parameters and trim table at tt.
 - `benches/` plain ngspice decks (`p1db`, `drvphase`, `wake`, `power`, with Tcl posts),
-  the command benches `trim.tcl` and `headroom.tcl`, the shared fixture `fixture.inc`, and
-  `blocks/` with the block benches.
-- `tcl/` the trim's procedures (`trim.tcl`), the netlist lookup that finds vm_core's
-  devices by their nets (`netlist.tcl`), and the carrier demodulation of the posts
-  (`carrier.tcl`).
+  the command benches `trim.tcl`, `headroom.tcl`, `model.tcl`, `ctrl.tcl` and
+  `ctrl_flow.tcl`, the shared fixture `fixture.inc`, `crossed.toml` for `make crossed`,
+  and `blocks/` with the block benches.
+- `tcl/` the trim's procedures (`trim.tcl`), the model bench's (`model.tcl`), the netlist
+  lookup that finds vm_core's devices by their nets (`netlist.tcl`), the carrier
+  demodulation of the posts (`carrier.tcl`), and the plot and record generators.
 - `tests/` tcltest cases, their inputs in `tests/cases/`, and the planted faults
   (`faults/*.patch`, each a deliberate test bug that sign-off applies to a copy).
 - `signoff/` the configurations `phaser.toml` and `vm_core.toml`, the locked limits (an
   unchanged copy) and the pending list.
-- `doc/` `design_review.rst` (the review findings with their fixes and runs),
-  `design-notes.md` (each design failure met: cause and fix), `controller.md` (rules for
-  the controller that is still to be built) and the layout picture.
+- `doc/` the datasheet, `design_review.rst` (the review findings with their fixes and
+  runs), `design-notes.md` (each design failure met: cause and fix), `controller.md`,
+  `records/` (results of the long make targets) and `plots/`.

@@ -246,3 +246,23 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   reference that tracks the transistors instead of the resistor (a replica of the unit
   source and switch) is the fix that remains; it changes vcm at every corner and needs
   the whole check again.
+- **Clock-tree hold repair stopped with RSZ-0060 after inserting 629 hold buffers.**
+  Cause: the 0.25 ns clock uncertainty applied to hold too, and with a 0.2 ns hold
+  margin almost every short table-feedback path needed buffers. Fix: the uncertainty on
+  setup only and HOLD_SLACK_MARGIN 0.1; the repair then found no hold violation.
+- **The controller's flow took 10 min at 40 % utilisation.** Pin access took about 95 s
+  in each of global and detailed route, and the router started with about 900
+  violations, mostly met1 shorts at the table's mux pins. Fix: 30 % utilisation (7-7.5
+  min on a loaded machine). Placement without timing and routability driving, skipping
+  the incremental repair, and density 0.4 with more met1 reserve gave nothing;
+  `detailed_route -no_pin_access` failed with DRT-0218 once antenna repair added a diode.
+- **`sta::max_fanout_violation_count` crashes OpenROAD (signal 11)** when the
+  constraints set no fanout limit. The flow bench counts slew and capacitance
+  violations only.
+- **Icarus returns 1 for `$isunknown` of a concatenation** even when every bit is
+  known. The controller bench takes it of a variable through a small function.
+- **One hand-made controller slip was not caught by the bench:** `err_clr` winning over
+  a dropped frame in the same cycle. The bench never lines up an `err_clr` pulse with
+  the end of a dropped frame. Other hand-made slips (sdi taken raw at the synchronised
+  edge, drv a cycle after vm, the output register or the table without reset, a bit
+  count that wraps) each failed it.

@@ -1,0 +1,241 @@
+# guidebeam_phaser datasheet
+
+guidebeam_phaser is one channel of a 2.4 GHz phased-array transmitter on SKY130, built
+from 1.8 V devices only. It sets 64 phase states 5.625 deg apart with levelled gain, and
+wakes from power-down in tens of nanoseconds, so the radio can be duty-cycled. An RC
+polyphase makes I and Q. A vector modulator of four Gilbert-type pairs, fed by
+complementary binary I/Q current DACs, adds them with signs and weights set by a 7-bit
+code. A two-stage driver with a 3-bit gain array levels the amplitude, and a bias block
+with power-down feeds the three. A Tcl trim measures the channel at each process corner
+and builds the 64-state table, a SystemVerilog controller loads the table over a serial
+port and applies one entry on a strobe, and a real-number model predicts the channel
+from block simulations.
+
+No switch sits in the signal path. The signs and the code steer DC tail current only,
+so every state has the same RF path.
+
+## Block diagram
+
+```
+            vcm                     vbn_dac                    vbn_d1, vbn_d2
+             |                         |                             |
+ rf_in± -||--+-[ RC-CR ]-[ RC-CR ]-> I±,Q± -> [ 4 Gilbert pairs  ] -> vm± -> [ stage 1 ] -> [ stage 2 ] -> rf_out±
+             ppf (two stages)                [ I/Q current DAC  ]          [ 3-bit gain ]   [ R load  ]
+                                              vm_core (drawn)               driver
+ iref -> bias (power-down by en, vcm regulator) -> vbn_dac, vbn_d1, vbn_d2, vcm
+
+ sclk, sdi, cs_n -> phaser_ctrl: 64 x {vm[6:0], drv[2:0]}; strobe + state[5:0] -> vm, drv
+```
+
+## Pins
+
+Channel (`cells/phaser_channel.sp`):
+
+| Pin | Direction | Description |
+|---|---|---|
+| rf_inp, rf_inn | in | RF input, 100 ohm differential source, AC-coupled inside |
+| rf_outp, rf_outn | out | RF output into the next stage, 100 ohm in parallel with 200 fF |
+| vm6 | in | I sign (1 = negative) |
+| vm5 | in | Q sign (1 = negative) |
+| vm4..vm0 | in | a: I magnitude a units, Q magnitude 31 - a units |
+| drv2..drv0 | in | driver gain code, 0 = least gain |
+| en | in | 1 = active, 0 = power-down |
+| iref | in | 50 uA reference current into the pin, present in power-down too |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+Logic inputs are 1.8 V CMOS levels. The designed phase of code c is
+atan2(+/-(31 - a), +/-a) with the signs of vm6 and vm5.
+
+Controller (`rtl/phaser_ctrl.sv`):
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | 50 MHz |
+| rst_n | in | asynchronous reset, active low |
+| sclk, sdi, cs_n | in | serial port, sclk at most clk/4 |
+| strobe | in | one clk cycle: apply the entry of `state` |
+| state[5:0] | in | phase state to apply |
+| err_clr | in | clears `err` |
+| vm[6:0], drv[2:0] | out | applied codes, to the channel's vm and drv pins |
+| err | out | a frame was dropped since reset or the last `err_clr` |
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Supply vdd | 1.62 to 1.98 V |
+| Temperature | -20 to 85 C |
+| Frequency | 2.40 to 2.48 GHz |
+| Source and load | 100 ohm differential source; 100 ohm in parallel with 200 fF load |
+| Reference | 50 uA into iref from its own source |
+| Process corners | tt (1.8 V, 27 C), ss (res and cap high), ff (res and cap low) |
+
+## Results
+
+Every channel figure is simulated in ngspice with the extracted vm_core and the
+schematics of ppf, driver and bias ("extracted core" below), except where the source says
+model or gate-level. The run is `make check` unless another command is named; each
+figure is the worst over the conditions given, and the range per corner is given where
+it helps. Limits are the specification's unless the row is the project's own.
+
+| Figure | Value | Limit | Condition | Source | Run |
+|---|---|---|---|---|---|
+| Phase error after trim, RMS | 1.33 deg (tt 0.79-0.91, ss 0.85-1.02, ff 1.06-1.33) | at most 2.8 deg | tt, ss, ff, each at 1.62/1.98 V and -20/85 C, worst of 2.40/2.44/2.48 GHz | extracted core | `make check` |
+| Phase error before trim, RMS | 4.94-6.89 deg | reported | as above | extracted core | `make check` |
+| Phase error after trim, typical | 0.846 deg | at most 2.8 deg | tt, 1.8 V, 27 C | extracted core | `make trim` |
+| Phase error after trim, mismatch | 0.965 deg (30 seeds: 0.797-0.965) | at most 2.8 deg | tt, table rebuilt for each seed | extracted core | `make check` |
+| Gain error after trim, RMS | 0.139 dB (tt 0.048-0.064, ss 0.059-0.071, ff 0.074-0.139) | at most 0.8 dB (stretch 0.4) | as phase error | extracted core | `make check` |
+| Gain error before trim, RMS | 0.080-0.241 dB | reported | as phase error | extracted core | `make check` |
+| Gain error after trim, mismatch | 0.072 dB (30 seeds: 0.038-0.072) | at most 0.8 dB | tt, 30 seeds | extracted core | `make check` |
+| Levelled gain (S21) | +5.20 dB (tt 8.6-12.8, ss 10.0-13.8, ff 5.2-12.5) | at least -6 dB (stretch 0) | as phase error | extracted core | `make check` |
+| Output 1 dB compression | -6.89 dBm (tt -6.32 to -4.73, ss -5.93 to -4.28, ff -6.89 to -5.00) | at least -8 dBm | 2.44 GHz, every corner at 1.62/1.98 V and -20/85 C, lower of code 31 at drv 0 and code 15 at drv 7 | extracted core, transient | `make check` |
+| Driver phase change over its eight codes | 0.50 deg (0.38-0.50) | at most 4 deg | as compression, worst band edge | extracted core | `make check` |
+| Driver gain range and largest step | 1.35-1.52 dB, steps at most 0.24 dB, monotonic | project's own | as compression | extracted core | `make check` |
+| Wake-up time | 34.1 ns (tt 28.0-30.0, ss 29.2-34.1, ff 26.3-28.4) | at most 250 ns | as compression, en edge to within 0.5 dB and 3 deg of settled | extracted core, transient | `make check` |
+| Wake-up time, typical | 28.8 ns | at most 100 ns (project's own) | tt, 1.8 V, 27 C | extracted core, transient | `make check` |
+| vcm settling to 1 % | 22.3-37.5 ns | reported (budget: time constant at most 15 ns) | as compression | extracted core, transient | `make check` |
+| Active power | 27.9 mW | at most 32 mW | tt, 1.8 V, 27 C, drv 7 | extracted core, transient | `make check` |
+| Active power at the supply ends | 23.8 mW at 1.62 V, 32.0 mW at 1.98 V | reported | tt, 27 C, drv 7 | extracted core, transient | `make check` |
+| Power-down supply current | 0.149 uA from vdd; the 50 uA reference still flows from its own pin | reported | tt, 85 C | extracted core, transient | `make check` |
+| Headroom (least Vds - Vdsat) | 66.8 mV | at least 50 mV (project's own) | every corner at 1.62/1.98 V and -20/85 C, full code, quiet and full swing, drv 7 and drv 0 | extracted core | `make check` |
+| vcm loop phase margin | 64.6 deg | at least 45 deg (project's own) | as headroom | extracted core (whole channel) | `make check` |
+| vm_core gain span over 128 codes | 0.475 dB (tt), 0.300 dB (ss), 0.788 dB (ff) | at most 1.5 dB (project's own) | vm_core alone, 2.44 GHz | extracted vm_core | `signoff run signoff/vm_core.toml` |
+| Model against transistors, trimmed phase RMS | 0.011 deg (model 0.835 deg, transistors 0.846 deg) | at most 1 deg | tt, 1.8 V, 27 C | model from block simulations, and extracted core | `make check` |
+| Model polyphase quadrature error, balanced split | 0.33 deg | at most 3 deg (project's own) | tt, 2.40-2.48 GHz | model | `make check` |
+| Model polyphase I/Q imbalance, balanced split | 0.039 dB | at most 0.5 dB (project's own) | tt, 2.40-2.48 GHz | model | `make check` |
+| Beam pointing error, four elements | 0.94 deg worst of 100 beams (1.51 deg worst of 4000) | reported | tt, steering 0/15/30/45 deg, element errors 2 deg and 0.25 dB RMS | model | `make check`; `make beams` |
+@@CTRLROWS@@
+
+## Trim procedure
+
+The trim is `benches/trim.tcl`, using the procedures of `tcl/trim.tcl`. It drives one
+ngspice process in pipe mode, changes the code sources with `alter` and runs each
+measurement as one `.ac` at 2.40, 2.44 and 2.48 GHz. Every record carries the
+simulator's read-back of its request number, temperature, v(vdd) and the I- and Q-side
+DAC currents, and every batch of records is checked before it is used. Any failure
+prints `trim: ERROR:` with the reason and exits non-zero, so no table or figure is
+written. `make trim` runs it at tt and prints the result.
+
+1. **Build condition.** Inputs: the process corner, the netlist with the extracted
+   vm_core, the header's apply condition. The deck is built at 1.8 V and 27 C. A first
+   operating point gives nodesets for the nets that no code moves. Checks: the header's
+   `.temp` and vdd equal the run's condition; at least 20 nodesets. Failure prints, for
+   example, `trim: ERROR: header .temp 85 differs from SIGNOFF_TEMP 27` or `trim:
+   ERROR: only 12 nodesets from the first operating point`.
+2. **Measure.** All 128 codes at driver code 4 (step 2a) and code 31 at driver codes 0
+   to 7 (2b). From these each code's levelling driver code is predicted, and all 128
+   codes are measured again at their predicted codes (2c). Outputs: the records, in
+   `records.txt`. Checks on every record: it answers its own request (not the previous
+   one), reads back 27 C within 0.01 C and 1.8 V within 1 mV, the DAC total is within
+   10 % of step 2a's median, and the I-side share is within 0.03 of a/31. Failure
+   prints, for example, `trim: ERROR: step 2a: check: record seq 17 (code 16 drv 4) is
+   stale: it reads back the previous request's sequence number 16`.
+3. **Phase pick.** Input: step 2c's records. The reference is the phase of code 31 at
+   2.44 GHz. Each state i takes the code whose phase is nearest reference + i x 5.625
+   deg, wrapped; equal distance takes the lower code. Check: each code once, the
+   reference present. Failure prints `trim: ERROR: phase pick: code 31 given twice` or
+   `trim: ERROR: phase pick: reference code 31 missing`.
+4. **Gain pick.** The 64 picked codes are measured at all eight driver codes (2.44 GHz).
+   The target is the least, over the states, of each state's largest gain, and each
+   state takes the driver code nearest the target; equal distance takes the lower code.
+   Check: every code at every driver code present once. Failure prints `trim: ERROR:
+   gain pick: code 40 at drv 3 missing`.
+5. **Write the table.** Output: `table.txt`, a header naming the corner and seed and 64
+   lines `state vm drv`. The table is read back with the strict reader and only that
+   reading is used: 64 lines, each state once, vm 0-127, drv 0-7, every field a plain
+   decimal (`031` and `0x1f` are refused). Failure prints the line, for example `trim:
+   ERROR: table read-back: .../table.txt line 5: vm is not a plain decimal: '4 031 6'`.
+6. **Canary and apply.** The table is applied at the build condition and must give
+   step 4's phases and gains within 0.01 deg and 0.001 dB. It is then applied unchanged
+   at the run's supply and temperature at all three frequencies, with the read-backs
+   checked against that condition. Outputs: `phase_rms_deg`, `gain_rms_db`, `s21_db`
+   (worst frequency), the untrimmed figures, and `results.md` with every state's
+   errors and the count of states at each driver code. Failure prints, for example,
+   `trim: ERROR: canary: state 12 (code 44 drv 6) gives ... deg ... dB, step 4 gave ...`.
+
+Phase error of state i is wrap(phase_i - phase_0 - i x 5.625 deg), with state 0 at the
+same condition; gain error is the state's gain less the mean of the 64. Untrimmed
+figures take the code whose designed phase is nearest each state, at driver code 4.
+
+## Controller
+
+A frame is 16 bits, MSB first: `{addr[5:0], drv[2:0], vm[6:0]}`. Bits are taken on
+rising sclk edges while cs_n is low, and the frame is written into table entry `addr`
+when cs_n rises after exactly 16 bits. Any other count drops the frame, keeps the table
+and sets `err`. `err` stays set until reset or `err_clr`; a later good frame does not
+clear it, so a table load that lost an entry still shows the error at its end.
+
+sclk, sdi and cs_n pass through the same two-flop synchroniser, so each bit is taken
+with its own edge. sclk may run at up to clk/4 (12.5 MHz at 50 MHz) with any phase
+against clk. A one-cycle `strobe` loads the entry of `state` into one 10-bit output
+register, so vm and drv change on the same clk edge, @@STROBE@@. After reset every
+output is 0 and `err` is low.
+
+@@CTRLFLOW@@
+
+## Power-down and wake
+
+With en low, every mirror gate and vcm are clamped to vss and the vcm regulator is off.
+The 50 uA reference still flows from its own pin into the always-on iref diode.
+The supply current in power-down is 0.149 uA at tt, 85 C; the reference's 50 uA comes
+from the bench's own source and is reported beside it.
+
+When en rises the reference branches (about 100 uA each) charge their gate nets, and
+the vcm regulator drives the polyphase's common-mode network. The vcm regulator drives the polyphase's common-mode network
+through its output device, which sources mA while the network charges, and vcm is within
+1 % in 22-38 ns. The carrier is within 0.5 dB and 3 deg of its settled value 26-34 ns after
+the enable edge over every corner, supply and temperature (limit 250 ns), and 28.8 ns at
+tt, 1.8 V, 27 C (the project's own line for the typical corner is 100 ns). The wake bench
+runs 500 ns and takes the settled carrier from its last 100 ns, which must agree with the
+100 ns before within 0.05 dB and 0.3 deg.
+
+## Plots
+
+Made by `make plots`: the trim, compression and wake plots from the extracted core at
+tt, 1.8 V, 27 C (`signoff sim signoff/phaser.toml trim p1db wake --corner tt --samples 0
+--at vdd=1.8 --at temp=27`), the beam from the model with `model/params_tt.txt` and
+`model/table_tt.txt`, and the layout from the built GDS (`make layout-png`). The
+generator is `tcl/plots.tcl` with gnuplot.
+
+Phase error (untrimmed and trimmed) and gain error of each state at 2.44 GHz (extracted
+core):
+
+![trim](plots/trim_states.png)
+
+Output power against available input power at 2.44 GHz for the two bounding pairs
+(extracted core, transient):
+
+![compression](plots/compression.png)
+
+The carrier at the output after the enable edge, against its settled value (extracted
+core, transient; the dashed lines are the 0.5 dB and 3 deg bounds):
+
+![wake](plots/wake.png)
+
+Array factor of four elements at half-wavelength spacing, each taking the table state
+nearest its steering phase, with the model's complex gain of that state (model, no
+element errors):
+
+![beam](plots/beam.png)
+
+The drawn vm_core (Magic, from the kit's generators; 4312 um2):
+
+![vm_core layout](vm_core_layout.png)
+
+## What was not run
+
+- No layout of the polyphase, the driver or the bias: those three blocks are simulated as
+  schematics with estimated wire loads, and the extracted vm_core has capacitance only
+  (no wire resistance, no inductance).
+- No noise analysis of any kind; ngspice's devices are silent in transient.
+- No measurement of the compression or the wake at crossed process corners; `make
+  crossed` ran each block's shortest bench there (headroom, vcm loop, driver phase,
+  polyphase and vm_core quadrature) and found the three headroom cases in
+  `signoff/pending` (crossed_sense_device, crossed_unit_sources, crossed_stage2_pair).
+- The trim's mismatch run covers the typical corner only (30 seeds); no mismatch run at
+  ss or ff in the check.
+- The model is built and compared at tt only; its beams use assumed element errors
+  (2 deg, 0.25 dB RMS) for the routing and antenna feed beyond the channel.
+- The controller is simulated in Icarus with unit delays on the flow's netlist; timing is
+  by static analysis at the slow and fast Liberty corners, not by simulation. No LVS of
+  the controller's layout: the flow's own LVS step fails as installed on sky130hd.
