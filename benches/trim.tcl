@@ -195,6 +195,13 @@ proc batch {step pairs cond itot} {
     return [list $checked $itot]
 }
 
+# One round of step 4 as its own batch, labelled 4.1, 4.2, ...
+proc measure_round {cond itot pairs} {
+    global step4_round
+    incr step4_round
+    return [lindex [batch 4.$step4_round $pairs $cond $itot] 0]
+}
+
 # The {code drv} pairs of a table, each once, in state order.
 proc table_pairs {table} {
     set seen [dict create]
@@ -216,7 +223,7 @@ proc plain_number {s what} {
 # ---- main --------------------------------------------------------------------------
 
 proc main {} {
-    global root build_temp build_vdd seqno records_file sim probes fixed_nets
+    global root build_temp build_vdd seqno records_file sim probes fixed_nets step4_round
     set header [file normalize [getenv SIGNOFF_HEADER]]
     set netlist [file normalize [getenv SIGNOFF_NETLIST]]
     set dir [file normalize [getenv SIGNOFF_DIR]]
@@ -323,13 +330,15 @@ Vseq seq 0 0
     set recp [lindex [batch 2c $pairs $build $itot_build] 0]
     # step 3
     set pmap [trim::phase_pick $recp]
-    # step 4
-    set pairs {}
-    foreach c [lsort -integer -unique [dict values $pmap]] {
-        for {set d 0} {$d < 8} {incr d} { lappend pairs [list $c $d] }
-    }
-    set rec4g [lindex [batch 4 $pairs $build $itot_build] 0]
-    set table [trim::gain_pick $pmap $rec4g]
+    # step 4: a batch a round; step 2c's records at the predicted drvs are reused
+    set step4_round 0
+    set runs0 $sim(count)
+    set found [trim::gain_search $pmap $pred $recp [list measure_round $build $itot_build]]
+    set rec4g [dict get $found records]
+    set table [dict get $found table]
+    set runs4 [expr {$sim(count) - $runs0}]
+    if {$runs4 != [dict get $found runs]} { fail "step 4: [dict get $found runs] pairs asked for, $runs4 ac runs made" }
+    puts "trim: step 4: $runs4 ac runs in [dict get $found rounds] rounds, [expr {[llength $rec4g] - $runs4}] records of step 2c reused"
     # step 5: write, then use only what the strict reader gives back
     set tpath [file join $dir table.txt]
     trim::write_table $tpath $table $corner $seed
@@ -355,8 +364,8 @@ Vseq seq 0 0
     # results.md: untrimmed beside trimmed, per frequency
     set f [open [file join $dir results.md] w]
     puts $f "# Trim result: corner $corner, seed [expr {$seed eq {} ? {none} : $seed}]\n"
-    puts $f "Made by `tclsh benches/trim.tcl` ($sim(count) ac runs, [format %.1f $secs] s). Table built at"
-    puts $f "1.8 V, 27 C, 2.44 GHz; applied unchanged at $vdd V, $temp C.\n"
+    puts $f "Made by `tclsh benches/trim.tcl` ($sim(count) ac runs, $runs4 of them in step 4, [format %.1f $secs] s). Table"
+    puts $f "built at 1.8 V, 27 C, 2.44 GHz; applied unchanged at $vdd V, $temp C.\n"
     puts $f "| Condition | GHz | phase RMS trimmed (deg) | phase RMS untrimmed (deg) | gain RMS trimmed (dB) | gain RMS untrimmed (dB) | mean S21 trimmed (dB) | mean S21 untrimmed (dB) |"
     puts $f "|---|---|---|---|---|---|---|---|"
     foreach fq {240 244 248} {
@@ -388,7 +397,7 @@ Vseq seq 0 0
     }
     close $f
 
-    puts "trim: $sim(count) ac runs in [format %.1f $secs] s; table $tpath"
+    puts "trim: $sim(count) ac runs ($runs4 in step 4) in [format %.1f $secs] s; table $tpath"
     puts [format "phase_rms_deg = %.4f" [dict get $fig phase_rms]]
     puts [format "gain_rms_db = %.4f" [dict get $fig gain_rms]]
     puts [format "s21_db = %.4f" [dict get $fig s21]]

@@ -3,6 +3,7 @@ namespace eval trim {
     variable nstates 64
     variable refcode 31          ;# +I, a = 31: the reference code c0
     variable eps 1e-9            ;# distances closer than this are equal (ties)
+    variable tol_fall 1e-9       ;# dB; a code falling more as drv rises takes all eight
     variable freqs {240 244 248} ;# record keys: 2.40, 2.44, 2.48 GHz
     # a record is a dict: the request (seq code drv) and its read-backs, the sequence
     # number, temperature (C), v(vdd), the I- and Q-side DAC currents (A), then gain (dB)
@@ -215,6 +216,167 @@ proc trim::gain_pick {pmap records} {
         dict set table $i [list $c $best]
     }
     return $table
+}
+
+# Step 4 by search: as gain_pick, measuring only the driver codes that decide each pick
+# when a code's gain rises with the driver code. Every code is measured at drv 7 (its
+# largest gain) and at its predicted drv; T = least over the codes of their largest
+# measured gain; each code is then measured at the next drv towards T until T lies
+# between two neighbours (or beyond drv 0 or 7). A code whose measured gain falls as drv
+# rises is measured at all eight, so its largest gain and its pick are gain_pick's.
+
+# The measured gains (2.44 GHz) of the picked codes: a dict code -> {drv gain ...}, codes
+# and drvs ascending. A record of a code no state picked, one given twice or one that is
+# not a number raises an error.
+proc trim::picked_gains {pmap records} {
+    variable nstates
+    set codes [dict create]
+    for {set i 0} {$i < $nstates} {incr i} {
+        if {![dict exists $pmap $i]} { error "gain search: state $i has no code" }
+        dict set codes [dict get $pmap $i] {}
+    }
+    foreach r $records {
+        foreach k {code drv g244} {
+            if {![dict exists $r $k]} { error "gain search: record lacks $k: $r" }
+        }
+        set c [dict get $r code]
+        set d [dict get $r drv]
+        if {![is_decimal $c] || ![is_decimal $d] || $d > 7} {
+            error "gain search: record code '$c' drv '$d' is not a code and a driver code"
+        }
+        if {![dict exists $codes $c]} { error "gain search: code $c drv $d: no state picked code $c" }
+        if {[dict exists $codes $c $d]} { error "gain search: code $c drv $d given twice" }
+        dict set codes $c $d [real [dict get $r g244] "gain search: code $c drv $d g244"]
+    }
+    set out [dict create]
+    foreach c [lsort -integer [dict keys $codes]] {
+        set g [dict get $codes $c]
+        dict set out $c [dict create]
+        foreach d [lsort -integer [dict keys $g]] { dict set out $c $d [dict get $g $d] }
+    }
+    return $out
+}
+
+# Where the search stands. pred: code -> predicted drv (step 2), or "" to ask only for
+# drv 7; records: what is measured so far. Returns a dict: T (dB, "" until every code
+# has its first points), next (the {code drv} pairs to measure next, none once every
+# code is done) and gains (as picked_gains).
+proc trim::gain_plan {pmap pred records} {
+    variable tol_fall
+    set gains [picked_gains $pmap $records]
+    set next {}
+    # FIRST POINTS
+    dict for {c g} $gains {
+        set want 7
+        if {$pred ne ""} {
+            if {![dict exists $pred $c]} { error "gain search: no predicted drv for code $c" }
+            set p [dict get $pred $c]
+            if {![is_decimal $p] || $p > 7} { error "gain search: predicted drv '$p' of code $c out of range" }
+            lappend want $p
+        }
+        foreach d [lsort -integer -unique $want] {
+            if {![dict exists $g $d]} { lappend next [list $c $d] }
+        }
+    }
+    if {[llength $next]} { return [dict create T "" next $next gains $gains] }
+    # FALLING GAIN: all eight
+    dict for {c g} $gains {
+        set prev ""
+        set falls 0
+        dict for {d v} $g {
+            if {$prev ne "" && $v < $prev - $tol_fall} { set falls 1 }
+            set prev $v
+        }
+        if {$falls} {
+            for {set d 0} {$d < 8} {incr d} {
+                if {![dict exists $g $d]} { lappend next [list $c $d] }
+            }
+        }
+    }
+    if {[llength $next]} { return [dict create T "" next $next gains $gains] }
+    # TARGET
+    set T 1e300
+    dict for {c g} $gains {
+        set top -1e300
+        dict for {d v} $g { if {$v > $top} { set top $v } }
+        if {$top < $T} { set T $top }
+    }
+    # ONE STEP TOWARDS T
+    dict for {c g} $gains {
+        set below -1
+        dict for {d v} $g { if {$v <= $T} { set below $d } }
+        if {$below < 0} {
+            # every measured gain is above T: one drv lower than the lowest
+            set d [lindex [dict keys $g] 0]
+            if {$d > 0} { lappend next [list $c [expr {$d - 1}]] }
+        } elseif {$below < 7 && ![dict exists $g [expr {$below + 1}]]} {
+            lappend next [list $c [expr {$below + 1}]]
+        }
+    }
+    return [dict create T $T next $next gains $gains]
+}
+
+# The pick once the search is done: each state takes, among its code's measured drvs,
+# the one whose gain is nearest T, equal distance -> lower drv. Fails while gain_plan
+# still asks for a measurement. Returns the table: a dict state -> {code drv}.
+proc trim::gain_pick_searched {pmap records} {
+    variable nstates
+    variable eps
+    set plan [gain_plan $pmap "" $records]
+    set next [dict get $plan next]
+    if {[llength $next]} {
+        error "gain pick: the search is not done: [llength $next] pairs to measure, the first code [lindex $next 0 0] drv [lindex $next 0 1]"
+    }
+    set T [dict get $plan T]
+    set table [dict create]
+    for {set i 0} {$i < $nstates} {incr i} {
+        set c [dict get $pmap $i]
+        set best -1
+        dict for {d v} [dict get $plan gains $c] {
+            set dist [expr {abs($v - $T)}]
+            if {$best < 0 || $dist < $bestd - $eps} {
+                set best $d
+                set bestd $dist
+            }
+        }
+        dict set table $i [list $c $best]
+    }
+    return $table
+}
+
+# The search, round by round. reuse: records taken before at the build condition; those
+# of a picked code at its predicted drv are used, the rest left. measure: a command
+# prefix that takes a round's {code drv} pairs and returns their records. Returns a dict:
+# table, records (step 4's, the reused ones included), runs (pairs measured), rounds.
+proc trim::gain_search {pmap pred reuse measure} {
+    set picked [dict create]
+    dict for {i c} $pmap { dict set picked $c 1 }
+    set records {}
+    foreach r $reuse {
+        set c [dict get $r code]
+        if {[dict exists $picked $c] && [dict exists $pred $c] && [dict get $r drv] == [dict get $pred $c]} {
+            lappend records $r
+        }
+    }
+    set runs 0
+    set rounds 0
+    while {1} {
+        set next [dict get [gain_plan $pmap $pred $records] next]
+        if {![llength $next]} { break }
+        incr rounds
+        set got [{*}$measure $next]
+        if {[llength $got] != [llength $next]} {
+            error "gain search: round $rounds asked for [llength $next] pairs, got [llength $got] records"
+        }
+        foreach q $next r $got {
+            if {[dict get $r code] != [lindex $q 0] || [dict get $r drv] != [lindex $q 1]} {
+                error "gain search: round $rounds asked for code [lindex $q 0] drv [lindex $q 1], got code [dict get $r code] drv [dict get $r drv]"
+            }
+        }
+        set records [concat $records $got]
+        incr runs [llength $next]
+    }
+    return [dict create table [gain_pick_searched $pmap $records] records $records runs $runs rounds $rounds]
 }
 
 # Step 5: the table as text: a header naming corner and seed (no date), then 64 lines

@@ -125,6 +125,201 @@ test tie-5 {prediction: equal distance -> lower drv, both orders} -body {
     list [dict get $a 9] [dict get $b 9] [dict get $a 3] [dict get $a 31]
 } -result {6 6 7 5}
 
+# ---- step 4 by search --------------------------------------------------------------
+
+# Gain curves: a dict code -> {gain at drv 0 .. 7}. The measure command answers from
+# them and keeps the pairs asked for in ::asked.
+proc from_curves {pairs} {
+    set out {}
+    foreach p $pairs {
+        lassign $p c d
+        lappend ::asked $p
+        lappend out [mini $c $d [lindex [dict get $::curves $c] $d] 0.0]
+    }
+    return $out
+}
+
+# Every code of the curves at all eight drvs, for gain_pick.
+proc all_eight {} {
+    set out {}
+    dict for {c g} $::curves {
+        for {set d 0} {$d < 8} {incr d} { lappend out [mini $c $d [lindex $g $d] 0.0] }
+    }
+    return $out
+}
+
+# The search on the curves, reusing a record at each predicted drv.
+proc search {pmap pred} {
+    set ::asked {}
+    set reuse {}
+    dict for {c d} $pred { lappend reuse [mini $c $d [lindex [dict get $::curves $c] $d] 0.0] }
+    return [trim::gain_search $pmap $pred $reuse from_curves]
+}
+
+# Every state on code 31, except state 5 on code 7 and state 9 on code 12.
+proc three_codes {} {
+    set pmap [dict create]
+    for {set i 0} {$i < 64} {incr i} {
+        dict set pmap $i [expr {$i == 5 ? 7 : ($i == 9 ? 12 : 31)}]
+    }
+    return $pmap
+}
+
+set lcg 12345
+proc uniform {} {
+    set ::lcg [expr {(1103515245 * $::lcg + 12345) % 2147483648}]
+    return [expr {$::lcg / 2147483648.0}]
+}
+
+test search-1 {synthetic channel: the search gives the known table with 111 of 512 runs} -body {
+    set expect [synth::build 10.0]
+    lassign [synth::run] pred table
+    set recp {}
+    set s 0
+    dict for {c d} $pred { lappend recp [synth::rec [incr s] $c $d] }
+    set pmap [trim::phase_pick $recp]
+    set found [trim::gain_search $pmap $pred $recp synth::recs]
+    list [expr {[dict get $found table] eq $expect}] [expr {[dict get $found table] eq $table}] \
+        [dict get $found runs] [dict get $found rounds] [llength [dict get $found records]]
+} -result {1 1 111 2 175}
+
+test search-2 {random rising curves and predictions: the search equals gain_pick, with fewer runs} -body {
+    set ::lcg 12345
+    set bad 0
+    set runs 0
+    set all 0
+    for {set trial 0} {$trial < 200} {incr trial} {
+        # gains on a 1/16 dB grid so that distances tie exactly now and then
+        set ::curves [dict create]
+        set pool {}
+        set ncodes [expr {1 + int(20 * [uniform])}]
+        for {set k 0} {$k < $ncodes} {incr k} {
+            set c [expr {$k * 5 + $trial % 5}]
+            set g [expr {-48 + int(48 * [uniform])}]
+            set curve {}
+            for {set d 0} {$d < 8} {incr d} {
+                lappend curve [expr {$g / 16.0}]
+                incr g [expr {1 + int(8 * [uniform])}]
+            }
+            dict set ::curves $c $curve
+            lappend pool $c
+        }
+        set pmap [dict create]
+        for {set i 0} {$i < 64} {incr i} { dict set pmap $i [lindex $pool [expr {$i < $ncodes ? $i : int($ncodes * [uniform])}]] }
+        set pred [dict create]
+        foreach c $pool { dict set pred $c [expr {int(8 * [uniform])}] }
+        set found [search $pmap $pred]
+        if {[dict get $found table] ne [trim::gain_pick $pmap [all_eight]]} { incr bad }
+        incr runs [dict get $found runs]
+        incr all [expr {8 * $ncodes}]
+    }
+    list $bad [expr {$runs < $all / 2}]
+} -result {0 1}
+
+test search-3 {ties: equal distance to T -> lower drv, walking up or down, both record orders} -body {
+    # T = 1.25 (code 7 at drv 7); code 31 reaches it from 1.0 (drv 2) and 1.5 (drv 3),
+    # code 12 from 1.0 (drv 4) and 1.5 (drv 5)
+    set ::curves [dict create 31 {0 0.5 1 1.5 2 2.5 3 3.5} 7 {-2.25 -2 -1.75 -1.5 -1 0 0.75 1.25} \
+        12 {-1 -0.5 0 0.5 1 1.5 1.75 2}]
+    set pmap [three_codes]
+    set out {}
+    foreach p31 {0 2 3 6} p12 {7 5 4 0} {
+        set found [search $pmap [dict create 31 $p31 7 7 12 $p12]]
+        set again [trim::gain_pick_searched $pmap [lreverse [dict get $found records]]]
+        lappend out [list [dict get $found table 0] [dict get $found table 9] [dict get $found table 5] \
+            [dict get $again 0] [dict get $again 9]]
+    }
+    lsort -unique $out
+} -result {{{31 2} {12 4} {7 7} {31 2} {12 4}}}
+
+test search-4 {a prediction off by five codes: the search walks on until T is bracketed} -body {
+    set ::curves [dict create 31 {0 0.5 1 1.5 2 2.5 3 3.5} 7 {-2.25 -2 -1.75 -1.5 -1 0 0.75 1.25} \
+        12 {-1 -0.5 0 0.5 1 1.125 1.75 2}]
+    set pmap [three_codes]
+    set a [search $pmap [dict create 31 7 7 7 12 0]]
+    set b [search $pmap [dict create 31 0 7 2 12 7]]
+    set ex [trim::gain_pick $pmap [all_eight]]
+    list [expr {[dict get $a table] eq $ex}] [expr {[dict get $b table] eq $ex}] \
+        [dict get $ex 0] [dict get $ex 9] [dict get $a rounds] [dict get $b rounds]
+} -result {1 1 {31 2} {12 5} 7 4}
+
+test search-5 {a code whose largest gain is not at drv 7 is measured at all eight and sets T} -body {
+    # code 7 peaks at drv 5 (1.25); its drv 7 (0.5) would give T = 0.5 and picks of drv 1
+    set ::curves [dict create 31 {0 0.5 1 1.5 2 2.5 3 3.5} 7 {-2.25 -2 -1.75 -1.5 -1 1.25 0.75 0.5} \
+        12 {-1 -0.5 0 0.5 1 1.25 1.75 2}]
+    set pmap [three_codes]
+    set found [search $pmap [dict create 31 2 7 5 12 5]]
+    set seven [lsort -integer [lmap p $::asked { expr {[lindex $p 0] == 7 ? [lindex $p 1] : [continue]} }]]
+    list [expr {[dict get $found table] eq [trim::gain_pick $pmap [all_eight]]}] [dict get $found table 0] \
+        [dict get $found table 5] $seven
+} -result {1 {31 2} {7 5} {0 1 2 3 4 6 7}}
+
+test search-6 {a fall met on the walk down: that code is measured at all eight} -body {
+    # code 12 falls from drv 3 (1.5) to drv 4 (1.375); T = 1.25 from code 7
+    set ::curves [dict create 31 {0 0.5 1 1.5 2 2.5 3 3.5} 7 {-2.25 -2 -1.75 -1.5 -1 0 0.75 1.25} \
+        12 {-1 -0.5 0 1.5 1.375 1.75 2 2.5}]
+    set pmap [three_codes]
+    set found [search $pmap [dict create 31 2 7 7 12 4]]
+    set twelve [lsort -integer [lmap p $::asked { expr {[lindex $p 0] == 12 ? [lindex $p 1] : [continue]} }]]
+    list [expr {[dict get $found table] eq [trim::gain_pick $pmap [all_eight]]}] [dict get $found table 9] $twelve
+} -result {1 {12 4} {0 1 2 3 5 6 7}}
+
+test search-7 {only records of a picked code at its predicted drv are reused} -body {
+    set ::curves [dict create 31 {0 0.5 1 1.5 2 2.5 3 3.5} 7 {-2.25 -2 -1.75 -1.5 -1 0 0.75 1.25} \
+        12 {-1 -0.5 0 0.5 1 1.25 1.75 2}]
+    set ::asked {}
+    set reuse [list [mini 31 3 1.5 0.0] [mini 7 6 0.75 0.0] [mini 12 4 1 0.0] [mini 40 4 9 0.0]]
+    set found [trim::gain_search [three_codes] [dict create 31 3 7 7 12 4] $reuse from_curves]
+    list [lsort $::asked] [dict get $found runs] [llength [dict get $found records]]
+} -result {{{12 5} {12 6} {12 7} {31 2} {31 7} {7 7}} 6 8}
+
+test search-8 {the pick fails while a code lacks drv 7 or T is not bracketed} -body {
+    set ::curves [dict create 31 {0 0.5 1 1.5 2 2.5 3 3.5} 7 {-2.25 -2 -1.75 -1.5 -1 0 0.75 1.25} \
+        12 {-1 -0.5 0 0.5 1 1.25 1.75 2}]
+    set pmap [three_codes]
+    set r [dict get [search $pmap [dict create 31 3 7 7 12 4]] records]
+    set out {}
+    foreach {c d} {31 7 31 2 12 5 7 7} {
+        set left [lmap x $r { expr {[dict get $x code] == $c && [dict get $x drv] == $d ? [continue] : $x}}]
+        lappend out [catch {trim::gain_pick_searched $pmap $left} m] [string match "gain pick: the search is not done*" $m]
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1}
+
+test search-9 {garbled records fail: NaN, text, twice, a leading zero, a code no state picked} -body {
+    set ::curves [dict create 31 {0 0.5 1 1.5 2 2.5 3 3.5} 7 {-2.25 -2 -1.75 -1.5 -1 0 0.75 1.25} \
+        12 {-1 -0.5 0 0.5 1 1.25 1.75 2}]
+    set pmap [three_codes]
+    set r [dict get [search $pmap [dict create 31 3 7 7 12 4]] records]
+    set good [trim::gain_pick_searched $pmap $r]
+    set out [expr {$good eq [trim::gain_pick $pmap [all_eight]]}]
+    foreach {k v want} {g244 NaN {*g244: not a finite number*} g244 abc {*not a finite number*}
+            drv 07 {*not a code and a driver code*} code 031 {*not a code and a driver code*}
+            drv 8 {*not a code and a driver code*} code 40 {*no state picked code 40*}} {
+        set x [lindex $r 0]
+        dict set x $k $v
+        lappend out [catch {trim::gain_pick_searched $pmap [lreplace $r 0 0 $x]} m] [string match $want $m]
+    }
+    lappend out [catch {trim::gain_pick_searched $pmap [concat $r [lrange $r 2 2]]} m] [string match "*given twice" $m]
+    set x [lindex $r 1]
+    dict unset x g244
+    lappend out [catch {trim::gain_pick_searched $pmap [lreplace $r 1 1 $x]} m] [string match "*lacks g244*" $m]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test search-10 {a measurement that answers short or another pair fails; a missing prediction fails} -body {
+    set ::curves [dict create 31 {0 0.5 1 1.5 2 2.5 3 3.5} 7 {-2.25 -2 -1.75 -1.5 -1 0 0.75 1.25} \
+        12 {-1 -0.5 0 0.5 1 1.25 1.75 2}]
+    set pmap [three_codes]
+    set pred [dict create 31 3 7 7 12 4]
+    set out {}
+    lappend out [catch {trim::gain_search $pmap $pred {} {apply {{pairs} { lrange [from_curves $pairs] 1 end }}}} m] \
+        [string match "gain search: round 1 asked for 5 pairs, got 4 records" $m]
+    lappend out [catch {trim::gain_search $pmap $pred {} {apply {{pairs} { lreverse [from_curves $pairs] }}}} m] \
+        [string match "gain search: round 1 asked for code 7 drv 7, got code 31 drv 7" $m]
+    lappend out [catch {trim::gain_search $pmap [dict remove $pred 12] {} from_curves} m] \
+        [string match "gain search: no predicted drv for code 12" $m]
+} -result {1 1 1 1 1 1}
+
 # ---- table write and strict read ------------------------------------------------------
 
 proc goodtable {} { return [cases::good_table] }
