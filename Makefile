@@ -34,9 +34,6 @@ check:
 core: layout
 	$(SIGNOFF) run $(CORE)
 
-pending: open items ----"
-	@cat signoff/pending
-
 pending:
 	@cat signoff/pending
 

@@ -135,11 +135,19 @@ written. `make trim` runs it at tt and prints the result.
    deg, wrapped; equal distance takes the lower code. Check: each code once, the
    reference present. Failure prints `trim: ERROR: phase pick: code 31 given twice` or
    `trim: ERROR: phase pick: reference code 31 missing`.
-4. **Gain pick.** The 64 picked codes are measured at all eight driver codes (2.44 GHz).
-   The target is the least, over the states, of each state's largest gain, and each
-   state takes the driver code nearest the target; equal distance takes the lower code.
-   Check: every code at every driver code present once. Failure prints `trim: ERROR:
-   gain pick: code 40 at drv 3 missing`.
+4. **Gain pick.** Each picked code is measured at driver code 7 and at its predicted
+   driver code (step 2c's record is reused). The target is the least, over the codes,
+   of each code's largest measured gain. Each code is then measured at the next driver
+   code towards the target, one checked batch a round (steps 4.1, 4.2, ...), until the
+   target lies between two neighbouring measured driver codes, or below 0 or above 7.
+   Each state takes the measured driver code nearest the target; equal distance takes
+   the lower code. A code whose measured gain falls as the driver code rises is measured
+   at all eight. When every picked code's gain rises with the driver code, the table is
+   the one that measuring all eight gives (77 runs in place of 512 at tt). Checks: each
+   round's read-backs as in step 2, every code at drv 7 once, and the target bracketed.
+   Failure prints, for example, `trim: ERROR: gain pick: the search is not done: 1 pairs
+   to measure, the first code 40 drv 3` or `trim: ERROR: gain search: code 40 drv 3
+   given twice`.
 5. **Write the table.** Output: `table.txt`, a header naming the corner and seed and 64
    lines `state vm drv`. The table is read back with the strict reader and only that
    reading is used: 64 lines, each state once, vm 0-127, drv 0-7, every field a plain

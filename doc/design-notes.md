@@ -266,3 +266,10 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   the end of a dropped frame. Other hand-made slips (sdi taken raw at the synchronised
   edge, drv a cycle after vm, the output register or the table without reset, a bit
   count that wraps) each failed it.
+- **The check was over its 30 min aim, and the trim's gain pick was half of every trim
+  run** (512 of 968 .ac runs measured each picked code at all eight driver codes). Fix:
+  step 4 measures each code at drv 7 and at its predicted code, then walks towards the
+  target one driver code a round until it is bracketed; a code whose gain falls with the
+  driver code is measured at all eight. At tt 1.8 V 27 C, ff 1.62 V 85 C and three
+  mismatch samples the tables are identical to the exhaustive pick, in 532-563 runs
+  (76-107 in step 4) and about 76 s a run instead of 120-150 s.
