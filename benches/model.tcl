@@ -105,20 +105,7 @@ proc measure_lines {kind seq code drv hi probes} {
 # vcm. driver: as pairs_i at code 31, read as output over vm.
 proc deck_circuit {kind} {
     global root
-    set codes "Ven en 0 {vdd}
-Vvm6 vm6 0 0
-Vvm5 vm5 0 0
-Vvm4 vm4 0 0
-Vvm3 vm3 0 0
-Vvm2 vm2 0 0
-Vvm1 vm1 0 0
-Vvm0 vm0 0 0
-Vdrv2 drv2 0 0
-Vdrv1 drv1 0 0
-Vdrv0 drv0 0 0
-Btemp tmp 0 V=temper
-Vseq seq 0 0
-"
+    set codes "Ven en 0 {vdd}\n[trim::code_sources]"
     if {$kind eq "ppf"} {
         return ".include [file join $root cells phaser_channel.sp]
 .include [file join $root benches fixture.inc]

@@ -259,23 +259,10 @@ proc main {} {
 .include [file join $root cells phaser_channel.sp]
 .include [file join $root benches fixture.inc]
 Ven en 0 1.8
-Vvm6 vm6 0 0
-Vvm5 vm5 0 0
-Vvm4 vm4 0 0
-Vvm3 vm3 0 0
-Vvm2 vm2 0 0
-Vvm1 vm1 0 0
-Vvm0 vm0 0 0
-Vdrv2 drv2 0 0
-Vdrv1 drv1 0 0
-Vdrv0 drv0 0 0
-* EMF vs = 1, AC only; each half is referred to ground, so the AC-coupled inputs keep a
+[trim::code_sources]* EMF vs = 1, AC only; each half is referred to ground, so the AC-coupled inputs keep a
 * DC path
 Vsp sp 0 dc 0 ac 0.5
 Vsn sn 0 dc 0 ac 0.5 180
-* read-backs: temperature and the request's sequence number
-Btemp tmp 0 V=temper
-Vseq seq 0 0
 .options keepopinfo
 "
     # ngspice reads .spiceinit from its working directory

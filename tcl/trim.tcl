@@ -17,6 +17,16 @@ namespace eval trim {
     variable tol_canary_db 0.001
 }
 
+# Deck lines shared by the benches that change codes with `alter`: every code pin's
+# source at 0 V, and the read-backs of temperature and the request's sequence number.
+proc trim::code_sources {} {
+    set lines {}
+    foreach b {6 5 4 3 2 1 0} { lappend lines "Vvm$b vm$b 0 0" }
+    foreach b {2 1 0} { lappend lines "Vdrv$b drv$b 0 0" }
+    lappend lines "Btemp tmp 0 V=temper" "Vseq seq 0 0"
+    return "[join $lines \n]\n"
+}
+
 # Every pick below breaks ties towards the lower code (or driver code) and does not
 # depend on the order of the records.
 
