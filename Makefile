@@ -43,10 +43,11 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds/vm_core.gds doc/vm_core_layout.png
 
-# the controller through the kit's stock sky130hd flow, always from a clean folder
+# the controller through the kit's stock sky130hd flow, always from a clean folder; its
+# stages must run one at a time, so -j1 even when check runs this beside other targets
 flow:
 	rm -rf $(FLOWDIR)
-	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	TMPDIR=/tmp $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 	    WORK_HOME=$(FLOWDIR) NUM_CORES=$(FLOW_CORES)
 
 # the model's parameters and trim table at tt, for the controller bench and make beams
