@@ -48,7 +48,9 @@ value to `build/signoff/phaser/spec/values.csv`. Limits are the specification's
 | vcm_loop_pm (project) | 64.6 deg worst (ff, 1.98 V, 85 C) | at least 45 deg | as headroom | extracted core, `make check` |
 | model_agreement | 0.011 deg (model 0.835 deg, transistors 0.846 deg) | at most 1 deg | tt, 1.8 V, 27 C | model from block simulations against the extracted core, `make check` |
 | model_ppf_quadrature, model_ppf_balance (project) | 0.33 deg, 0.039 dB | at most 3 deg, 0.5 dB | tt, balanced split, 2.40-2.48 GHz | model, `make check` |
-@@CTRLROWS@@
+| ctrl_bench | 0 failures (801 checks on the RTL, 801 on the flow's netlist) | 0 | Icarus, sclk at clk/4 with random phase, the model's table | RTL and gate-level netlist, `make check` |
+| ctrl_setup_slack, ctrl_hold_slack | 10.27 ns, 0.194 ns (fast corner) | at least 0 | sky130hd slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), 5 % derate, 50 MHz | the flow's final layout with parasitics, `make check` |
+| ctrl_drc | 0 (router 0, KLayout 0, antenna 0) | 0 | the flow's final layout | `make check` |
 | gain_span (vm_core) | 0.475 dB (tt), 0.300 dB (ss, 1.62 V, 85 C), 0.788 dB (ff, 1.98 V, -20 C) | at most 1.5 dB | extracted vm_core alone, 128 codes at 2.44 GHz | extracted, `signoff run signoff/vm_core.toml` |
 
 The trim tables use only driver codes 5-7 (for example 6, 14 and 44 states at tt); the

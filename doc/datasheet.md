@@ -104,7 +104,9 @@ it helps. Limits are the specification's unless the row is the project's own.
 | Model polyphase quadrature error, balanced split | 0.33 deg | at most 3 deg (project's own) | tt, 2.40-2.48 GHz | model | `make check` |
 | Model polyphase I/Q imbalance, balanced split | 0.039 dB | at most 0.5 dB (project's own) | tt, 2.40-2.48 GHz | model | `make check` |
 | Beam pointing error, four elements | 0.94 deg worst of 100 beams (1.51 deg worst of 4000) | reported | tt, steering 0/15/30/45 deg, element errors 2 deg and 0.25 dB RMS | model | `make check`; `make beams` |
-@@CTRLROWS@@
+| Controller bench failures | 0 (801 checks on the RTL, 801 on the netlist) | 0 | Icarus, sclk at clk/4 with random phase, the model's trimmed table | RTL and the flow's gate-level netlist | `make check` |
+| Controller setup and hold slack | 10.27 ns and 0.194 ns | at least 0 | 50 MHz, sky130hd slow and fast corners, 5 % derate | the flow's final layout with parasitics | `make check` |
+| Controller DRC errors | 0 | 0 | the flow's final layout: router, KLayout deck, antennas | the flow's final layout | `make check` |
 
 ## Trim procedure
 
@@ -176,10 +178,12 @@ clear it, so a table load that lost an entry still shows the error at its end.
 sclk, sdi and cs_n pass through the same two-flop synchroniser, so each bit is taken
 with its own edge. sclk may run at up to clk/4 (12.5 MHz at 50 MHz) with any phase
 against clk. A one-cycle `strobe` loads the entry of `state` into one 10-bit output
-register, so vm and drv change on the same clk edge, @@STROBE@@. After reset every
-output is 0 and `err` is low.
+register, so vm and drv change together, on the clk edge that samples the strobe. After
+reset the table, every output and `err` are 0.
 
-@@CTRLFLOW@@
+The controller goes through the kit's stock OpenROAD flow for sky130hd (`make flow`) at
+50 MHz with the slow and fast Liberty corners; its slack, DRC and bench figures are in
+the results table, and `doc/controller.md` gives its ports, checks and flow settings.
 
 ## Power-down and wake
 
