@@ -22,7 +22,9 @@ with its extracted netlist in place.
 
 ## Results
 
-The channel figures below come from `make check` (the CI command). They are simulated
+`make check` (the CI command) ends SIGNOFF PASS on both configurations, with only the
+crossed-corner cases below on the project's pending list; a clean-clone run took 30.3
+min. The channel figures below come from that run. They are simulated
 with the extracted vm_core and the schematics of ppf, driver and bias; the signoff
 table marks these rows "on the schematic" because three of the four blocks have no
 layout. Each figure is the worst over the conditions named, and `signoff run` writes every

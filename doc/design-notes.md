@@ -273,3 +273,13 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   driver code is measured at all eight. At tt 1.8 V 27 C, ff 1.62 V 85 C and three
   mismatch samples the tables are identical to the exhaustive pick, in 532-563 runs
   (76-107 in step 4) and about 76 s a run instead of 120-150 s.
+- **The controller's flow failed inside `make check` once check ran its parts with
+  -j3** ("No rule to make target .../2_1_floorplan.sdc"): the flow's own make inherited
+  the job server and ran its stages out of order. Fix: the flow's make is called with
+  -j1.
+- **The whole check on a clean clone now takes 30.3 min** (SIGNOFF PASS on both
+  configurations, run with another worker holding about 3 of the 8 cores): about 8.5 min
+  of tests, the drawn core's sign-off and the controller's flow side by side (the flow
+  sets it), 20.4 min of phaser rows and 1.4 min of faults. Before the trim's step-4
+  search, the typical-corner wake fault and the fault without a flow rebuild, the same
+  check took 37-40 min under load.
