@@ -1,10 +1,11 @@
 # Least Vds - Vdsat of the devices meant to be saturated, at code 31 (all 31 units on the
 # I+ pair), quiet and at full swing, at drv 7 and at drv 0. The stage-1 output common mode
-# is read in the quiet part of both runs, to show that the dump pair holds it. vm_core's devices are found by
-# the nets they join, so an extracted core (devices renumbered, nets kept) is probed too;
-# driver and bias stay schematic and are named. Switches, logic and devices without current
-# in the state (the off pairs, the dump pair at drv 7) are left out. ngspice gives vds and
-# vdsat with the device's own sign, so the margin is vds - vdsat for both kinds.
+# is read in the quiet part of both runs, to show that the dump pair holds it. Every device
+# is found by its gate and the nets its channel joins, in whichever leaf holds it, so a
+# drawn leaf (devices renumbered, nets kept) is probed the same way. Switches, logic and
+# devices without current in the state (the off pairs, the dump pair at drv 7) are left
+# out. ngspice gives vds and vdsat with the device's own sign, so the margin is
+# vds - vdsat for both kinds.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl netlist.tcl]
@@ -14,50 +15,46 @@ proc fail {msg} {
     exit 1
 }
 
-# saturated devices of the driver and the bias, by instance
-set named {
-    xdrv {
-        {xm1a nfet} {xm1b nfet} {xmt0 nfet} {xmta nfet} {xmtb nfet} {xmtc nfet}
-        {xm2a nfet} {xm2b nfet} {xmt2 nfet}
-    }
-    xbias {
-        {xn0 nfet} {xn1 nfet} {xp0 pfet} {xpdac pfet} {xrdac nfet} {xpd1 pfet}
-        {xrd1 nfet} {xpd2a pfet} {xpd2b pfet} {xrd2a nfet} {xrd2b nfet} {xprb pfet}
-        {xms nfet} {xng nfet} {xpy pfet} {xpo pfet} {xnbl nfet}
-    }
+# the leaves and their instances in cells/phaser_channel.sp
+set leaves {vm_core xchan.xvm driver xchan.xdrv bias xchan.xbias ppf xchan.xppf}
+
+# saturated devices: kind, gate, channel nets
+set saturated {
+    {nfet ip vmn tip} {nfet in vmp tip}
+    {nfet vbn_dac b0 vss} {nfet vbn_dac b1 vss} {nfet vbn_dac b2 vss} {nfet vbn_dac b3 vss}
+    {nfet vbn_dac b4 vss}
+    {nfet vmp s1n tl} {nfet vmn s1p tl} {nfet vbn_d1 tl vss} {nfet vbn_d1 xa vss}
+    {nfet vbn_d1 xb vss} {nfet vbn_d1 xc vss} {nfet s1p rf_outn t2} {nfet s1n rf_outp t2}
+    {nfet vbn_d2 t2 vss}
+    {nfet iref iref vss} {nfet iref nm vss} {pfet vbp vbp vdd} {pfet vbp vbn_dac vdd}
+    {nfet vbn_dac vbn_dac vss} {pfet vbp vbn_d1 vdd} {nfet vbn_d1 vbn_d1 vss}
+    {pfet vbp vbn_d2 vdd} {nfet vbn_d2 vbn_d2 vss} {pfet vbp xs xpm} {nfet vcm xs ncm}
+    {nfet xs y vss} {pfet y y vdd} {pfet y vcm vdd} {nfet iref vcm vss}
 }
 # in the tail only at drv 0
-set dump {{xmda nfet} {xmdb nfet}}
+set dump {{nfet vci s1n td} {nfet vci s1p td}}
 
-proc kit {kind} { return sky130_fd_pr__${kind}_01v8 }
-
-proc named_probes {path list} {
+# {label vds vdsat sign} of every device that a list of look-ups finds, over all leaves
+proc probes {netlist list} {
+    global leaves
+    foreach {subckt path} $leaves {
+        if {[catch {netlist::elements $netlist $subckt} elements($subckt)]} { fail $elements($subckt) }
+    }
     set out {}
     foreach d $list {
-        lassign $d name kind
-        lappend out [list "$path.$name" [netlist::probe xchan.$path $name [kit $kind] vds] \
-            [netlist::probe xchan.$path $name [kit $kind] vdsat] 1]
-    }
-    return $out
-}
-
-# vm_core at code 31: the I+ pair and every unit source
-proc core_probes {netlist} {
-    set model [kit nfet]
-    if {[catch {netlist::elements $netlist vm_core} elements]} { fail $elements }
-    set groups [list {ip vmn tip} {in vmp tip}]
-    for {set k 0} {$k < 5} {incr k} { lappend groups [list vbn_dac b$k vss] }
-    set out {}
-    foreach g $groups {
-        lassign $g gate a b
-        if {[catch {netlist::mos_required $elements $model $gate $a $b} found]} { fail "$found in vm_core of $netlist" }
-        # vds follows the netlist's drain, which an extracted finger may have on either end
-        foreach x $found {
-            lassign $x name sign
-            set vds [netlist::probe xchan.xvm $name $model vds]
-            lappend out [list "xvm.$name ($gate, $a-$b)" $vds \
-                [netlist::probe xchan.xvm $name $model vdsat] $sign]
+        lassign $d kind gate a b
+        set model sky130_fd_pr__${kind}_01v8
+        set found 0
+        foreach {subckt path} $leaves {
+            # vds follows the netlist's drain, which an extracted finger may have on either end
+            foreach x [netlist::mos_between $elements($subckt) $model $gate $a $b] {
+                lassign $x name sign
+                lappend out [list "$path.$name ($gate, $a-$b)" [netlist::probe $path $name $model vds] \
+                    [netlist::probe $path $name $model vdsat] $sign]
+                incr found
+            }
         }
+        if {!$found} { fail "no $model gated by $gate between $a and $b in any leaf of $netlist" }
     }
     return $out
 }
@@ -70,9 +67,8 @@ set netlist [file normalize $env(SIGNOFF_NETLIST)]
 set dir [file normalize $env(SIGNOFF_DIR)]
 file mkdir $dir
 
-set devs [concat [core_probes $netlist] [named_probes xdrv [dict get $named xdrv]] \
-    [named_probes xbias [dict get $named xbias]]]
-set devs0 [concat $devs [named_probes xdrv $dump]]
+set devs [probes $netlist $saturated]
+set devs0 [concat $devs [probes $netlist $dump]]
 
 set f [open [file join $dir headroom.sp] w]
 puts $f "headroom deck (written by benches/headroom.tcl)

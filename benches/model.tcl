@@ -3,12 +3,13 @@ source [file join $root tcl trim.tcl]
 source [file join $root tcl netlist.tcl]
 source [file join $root tcl model.tcl]
 
-# the pairs' sign switches, by the nets they join (an extracted core keeps net names)
+# the pairs' sign switches, by the nets their channels join (an extracted core keeps net
+# names; the gates are driven from inside vm_core)
 set sign_switches {
-    iip {vm6b tip si}
-    iin {vm6 tin si}
-    iqp {vm5b tqp sq}
-    iqn {vm5 tqn sq}
+    iip {tip si}
+    iin {tin si}
+    iqp {tqp sq}
+    iqn {tqn sq}
 }
 
 # beams: element errors assumed for the routing and antenna feed beyond the channel
@@ -49,8 +50,8 @@ proc pair_probes {netlist path} {
     if {[catch {netlist::elements $netlist vm_core} elements]} { fail $elements }
     set out [dict create]
     dict for {name sw} $sign_switches {
-        lassign $sw gate a b
-        if {[catch {netlist::mos_required $elements $model $gate $a $b} found]} { fail "$found in vm_core of $netlist" }
+        lassign $sw a b
+        if {[catch {netlist::mos_required $elements $model * $a $b} found]} { fail "$found in vm_core of $netlist" }
         set terms {}
         foreach x $found { lappend terms "abs([netlist::probe $path [lindex $x 0] $model id])" }
         dict set out $name [join $terms " + "]

@@ -38,33 +38,20 @@ foreach sup 0 1.98 1.62
     reset
   end
   destroy all
-  save i(vdd) v(vdd) @iref[current]
-  + @m.xchan.xbias.xrdac.msky130_fd_pr__nfet_01v8[id]
-  + @m.xchan.xbias.xrd1.msky130_fd_pr__nfet_01v8[id]
-  + @m.xchan.xbias.xrd2a.msky130_fd_pr__nfet_01v8[id]
-  + @m.xchan.xbias.xrd2b.msky130_fd_pr__nfet_01v8[id]
-  + @m.xchan.xbias.xms.msky130_fd_pr__nfet_01v8[id]
-  + @m.xchan.xbias.xp0.msky130_fd_pr__pfet_01v8[id]
-  + @m.xchan.xbias.xpdac.msky130_fd_pr__pfet_01v8[id]
-  + @m.xchan.xbias.xpd1.msky130_fd_pr__pfet_01v8[id]
-  + @m.xchan.xbias.xpd2a.msky130_fd_pr__pfet_01v8[id]
-  + @m.xchan.xbias.xpd2b.msky130_fd_pr__pfet_01v8[id]
-  + @m.xchan.xbias.xpra.msky130_fd_pr__pfet_01v8[id]
-  + @m.xchan.xbias.xpy.msky130_fd_pr__pfet_01v8[id]
-  + @m.xchan.xbias.xpo.msky130_fd_pr__pfet_01v8[id]
+  save i(vdd) v(vdd) @iref[current] %save(xchan.xbias bias pfet * vdd *)
   tran 0.5n 1.3u
 
   * active: drv 7, code 31, 1.0-1.3 us
   meas tran ion avg i(vdd) from=1000n to=1300n
   meas tran vsup avg v(vdd) from=1000n to=1300n
-  let idac = abs(@m.xchan.xbias.xrdac.msky130_fd_pr__nfet_01v8[id])
-  let id1 = abs(@m.xchan.xbias.xrd1.msky130_fd_pr__nfet_01v8[id])
-  let id2 = abs(@m.xchan.xbias.xrd2a.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xchan.xbias.xrd2b.msky130_fd_pr__nfet_01v8[id])
-  let icm = abs(@m.xchan.xbias.xms.msky130_fd_pr__nfet_01v8[id])
-  let ibias = abs(@m.xchan.xbias.xp0.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xchan.xbias.xpdac.msky130_fd_pr__pfet_01v8[id])
-  + + abs(@m.xchan.xbias.xpd1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xchan.xbias.xpd2a.msky130_fd_pr__pfet_01v8[id])
-  + + abs(@m.xchan.xbias.xpd2b.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xchan.xbias.xpra.msky130_fd_pr__pfet_01v8[id])
-  + + abs(@m.xchan.xbias.xpy.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xchan.xbias.xpo.msky130_fd_pr__pfet_01v8[id])
+  * reference branches by the nets of their pfet copies; the bias's whole supply current
+  * through its pfets, and the vcm regulator's share of it
+  let idac = %id(xchan.xbias bias pfet vbp vdd vbn_dac)
+  let id1 = %id(xchan.xbias bias pfet vbp vdd vbn_d1)
+  let id2 = %id(xchan.xbias bias pfet vbp vdd vbn_d2)
+  let ibias = %id(xchan.xbias bias pfet * vdd *)
+  let imaster = %id(xchan.xbias bias pfet vbp vdd vbp)
+  let icm = ibias - imaster - idac - id1 - id2
   meas tran adac avg idac from=1000n to=1300n
   meas tran ad1 avg id1 from=1000n to=1300n
   meas tran ad2 avg id2 from=1000n to=1300n
@@ -80,7 +67,7 @@ foreach sup 0 1.98 1.62
   echo "i_ref_dac{$tag}_ua = $&udac"
   echo "i_ref_d1{$tag}_ua = $&ud1"
   echo "i_ref_d2{$tag}_ua = $&ud2"
-  echo "i_ref_vcm{$tag}_ua = $&ucm"
+  echo "i_vcm_reg{$tag}_ua = $&ucm"
   echo "i_bias{$tag}_ua = $&ubias"
 
   * power-down, 200-300 ns: I(vdd) alone, and the reference that still flows

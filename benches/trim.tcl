@@ -1,9 +1,10 @@
 # The DAC side currents are read back through the sign switches, which are found in
-# vm_core by the nets they join: an extracted core renumbers its devices but keeps the
-# schematic's net names. I side: tip and tin to si; Q side: tqp and tqn to sq.
+# vm_core by the nets their channels join, whatever drives their gates: an extracted core
+# renumbers its devices but keeps the schematic's net names. I side: tip and tin to si;
+# Q side: tqp and tqn to sq.
 set sign_switches {
-    ii {{vm6b tip si} {vm6 tin si}}
-    iq {{vm5b tqp sq} {vm5 tqn sq}}
+    ii {{tip si} {tin si}}
+    iq {{tqp sq} {tqn sq}}
 }
 
 # nets that no code moves: the bias, the polyphase and the block interfaces
@@ -104,8 +105,8 @@ proc side_probes {netlist} {
     dict for {side switches} $sign_switches {
         set terms {}
         foreach sw $switches {
-            lassign $sw gate a b
-            if {[catch {netlist::mos_required $elements $model $gate $a $b} found]} { fail "$found in vm_core of $netlist" }
+            lassign $sw a b
+            if {[catch {netlist::mos_required $elements $model * $a $b} found]} { fail "$found in vm_core of $netlist" }
             # ngspice gives id as the channel current whichever of the finger's ends the
             # netlist calls its drain, so the fingers add as they are
             foreach x $found {

@@ -1,4 +1,4 @@
-* driver_ac: driver block alone, drv 0..7 at 2.40/2.44/2.48 GHz
+* driver_ac: driver block alone, drv 0..7 at 2.40/2.44/2.48 GHz (run by benches/deck.tcl)
 * Gain is from the vm_core stand-in EMF (differential) to V(rf_outp - rf_outn), so
 * the driver's input loading on the vm_core node is inside the figure; stage gains
 * are pin to pin. Prints name = number lines.
@@ -62,6 +62,13 @@ foreach c 0 1 2 3 4 5 6 7
   alter vb0 dc = $&u0
   op
   set opp=$curplot
+  if $c = 7
+    * stage currents by the nets of the pairs' channels
+    let i_s2 = %id(xdut driver nfet * rf_outn t2) + %id(xdut driver nfet * rf_outp t2)
+    let i_s1 = %id(xdut driver nfet * s1n tl) + %id(xdut driver nfet * s1p tl) + %id(xdut driver nfet * s1n td) + %id(xdut driver nfet * s1p td)
+    let idd = -1*i(vdd)
+    set op7=$curplot
+  end
   ac lin 3 2.40e9 2.48e9
   set acp=$curplot
   let nfreq = length(frequency)
@@ -97,11 +104,6 @@ foreach c 0 1 2 3 4 5 6 7
     let g1db[3*$c+$k] = gs1[$k]
     let g2db[3*$c+$k] = gs2[$k]
     let cin[3*$c+$k] = cc[$k]
-  end
-  if $c = 7
-    let idd = -1*{$opp}.i(vdd)
-    let i_s2 = {$opp}.@m.xdut.xm2a.msky130_fd_pr__nfet_01v8[id] + {$opp}.@m.xdut.xm2b.msky130_fd_pr__nfet_01v8[id]
-    let i_s1 = {$opp}.@m.xdut.xm1a.msky130_fd_pr__nfet_01v8[id] + {$opp}.@m.xdut.xm1b.msky130_fd_pr__nfet_01v8[id] + {$opp}.@m.xdut.xmda.msky130_fd_pr__nfet_01v8[id] + {$opp}.@m.xdut.xmdb.msky130_fd_pr__nfet_01v8[id]
   end
 end
 if nok > 0
@@ -171,11 +173,11 @@ let x = cin[1]*1e15
 echo cin_ff_drv0 = $&x
 let x = cin[22]*1e15
 echo cin_ff_drv7 = $&x
-let x = idd*1000
+let x = {$op7}.idd*1000
 echo i_vdd_ma_drv7 = $&x
-let x = i_s1*1000
+let x = {$op7}.i_s1*1000
 echo i_stage1_ma_drv7 = $&x
-let x = i_s2*1000
+let x = {$op7}.i_s2*1000
 echo i_stage2_ma_drv7 = $&x
 .endc
 .end
