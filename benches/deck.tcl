@@ -12,8 +12,9 @@ proc getenv {name} {
     return $env($name)
 }
 
-if {$argc != 1} { fail "usage: tclsh benches/deck.tcl DECK" }
+if {$argc < 1 || $argc > 2} { fail "usage: tclsh benches/deck.tcl DECK ?POST?" }
 set template [file normalize [lindex $argv 0]]
+set post [expr {$argc == 2 ? [file normalize [lindex $argv 1]] : ""}]
 set header [file normalize [getenv SIGNOFF_HEADER]]
 set netlist [file normalize [getenv SIGNOFF_NETLIST]]
 set dir [file normalize [getenv SIGNOFF_DIR]]
@@ -52,5 +53,11 @@ if {[regexp -nocase -line {^.*(error|singular|timestep too small|no such vector)
 }
 foreach line [split $text \n] {
     if {[regexp {^\S+ = \S+\s*$} $line]} { puts $line }
+}
+
+# a post reads what the deck wrote in the run folder and prints its own figures
+if {$post ne ""} {
+    if {[catch {exec [info nameofexecutable] $post 2>@1} out]} { fail "post $post failed: $out" }
+    puts $out
 }
 exit 0
