@@ -10,8 +10,11 @@ XR1B vdd s1p vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 * neutralisation, 12.5 fF to match Cgd of the pair
 XCNA s1n vmn sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCNB s1p vmp sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-* tail bypass, 5 pF so the pair is pseudo-differential at RF
-XCT1 tl vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* tail bypass, 5 pF so the pair is pseudo-differential at RF; three units of the
+* kit's largest size, bottom plate on vss
+XCT1A tl vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+XCT1B tl vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+XCT1C tl vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 
 *** DUMP PAIR
 * The array current that the code leaves out of the tail flows through this pair into

@@ -1,9 +1,13 @@
 .subckt ppf rf_inp rf_inn ip in qp qn vcm vss
 
 * coupling caps
-* about 2.0 pF, 10x the stage-1 input: under 0.1 dB lost, 6 ns with the CM resistors
-XCACP rf_inp ap sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
-XCACN rf_inn an sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
+* about 2.0 pF, 10x the stage-1 input: under 0.1 dB lost, 6 ns with the CM resistors.
+* Two units a side within the kit's 30 um; bottom plates on the pins, where the
+* source's 50 ohm drives their parasitic
+XCACP1 ap rf_inp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCACP2 ap rf_inp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCACN1 an rf_inn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCACN2 an rf_inn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * CM resistors to vcm, about 3.0 kohm: 30x the RF impedance at ap/an
 XRCMP ap vcm vss sky130_fd_pr__res_high_po w=1.41 l=11.8
 XRCMN an vcm vss sky130_fd_pr__res_high_po w=1.41 l=11.8
