@@ -93,3 +93,56 @@ proc carrier::dbm100 {vpk} {
     if {$vpk <= 0} { return -1e9 }
     return [expr {10*log10($vpk*$vpk/200.0/1e-3)}]
 }
+
+# Every row must sit on the grid of npc points a carrier cycle from t = 0 that cycles
+# assumes (time in column 0, to 1 % of a step).
+proc carrier::check_grid {rows fc npc} {
+    set dt [expr {1.0/($npc*$fc)}]
+    set n 0
+    foreach row $rows {
+        if {abs([lindex $row 0] - $n*$dt) > 0.01*$dt} {
+            fail [format "row %d at %s s is off the %g ps grid" $n [lindex $row 0] [expr {$dt*1e12}]]
+        }
+        incr n
+    }
+}
+
+# Crossings of a logic source (column col) through half its swing, in time order: a list
+# of {t dir t_start}, dir 1 rising and -1 falling, t at the crossing (linear between
+# samples), t_start the last sample before it still within 10 % of the swing of the old
+# level, where the source starts to move. A source that never moves has none.
+proc carrier::edges {rows col} {
+    set vals [lmap row $rows { lindex $row $col }]
+    if {![llength $vals]} { return {} }
+    set lo [tcl::mathfunc::min {*}$vals]
+    set hi [tcl::mathfunc::max {*}$vals]
+    set swing [expr {$hi - $lo}]
+    if {$swing <= 0} { return {} }
+    set mid [expr {$lo + 0.5*$swing}]
+    set high [expr {[lindex $vals 0] > $mid}]
+    set out {}
+    for {set n 1} {$n < [llength $vals]} {incr n} {
+        set v [lindex $vals $n]
+        if {$v == $mid || ($v > $mid) == $high} continue
+        set high [expr {!$high}]
+        set a [expr {[lindex $vals $n-1] - $mid}]
+        set b [expr {$v - $mid}]
+        set t0 [lindex $rows $n-1 0]
+        set t [expr {$t0 + ([lindex $rows $n 0] - $t0)*$a/($a - $b)}]
+        set old [expr {$high ? $lo : $hi}]
+        set j [expr {$n - 1}]
+        while {$j > 0 && abs([lindex $vals $j] - $old) > 0.1*$swing} { incr j -1 }
+        lappend out [list $t [expr {$high ? 1 : -1}] [lindex $rows $j 0]]
+    }
+    return $out
+}
+
+# Index of the last cycle in first..last outside tol_db and tol_deg of complex ref, or -1.
+proc carrier::last_outside {amps ref first last tol_db tol_deg} {
+    set out -1
+    for {set k $first} {$k <= $last} {incr k} {
+        lassign [compare [lindex $amps $k] $ref] db dp
+        if {abs($db) > $tol_db || abs($dp) > $tol_deg} { set out $k }
+    }
+    return $out
+}
