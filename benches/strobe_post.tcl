@@ -113,7 +113,8 @@ proc strobe::main {} {
     # Its new state is the settled carrier in its last window; the settling time is the
     # end of the last cycle outside 0.5 dB and 3 deg of it, less the code edge. The DAC
     # figure is the least total current over the change against its mean in the same
-    # window.
+    # window. Lines are printed at the end, so a failure on the way prints no figure.
+    set out {}
     set fracs {}
     set times {}
     for {set i 0} {$i < 4} {incr i} {
@@ -124,7 +125,7 @@ proc strobe::main {} {
         lassign [carrier::compare $ref $old] mdb mdeg
         set old $ref
         if {abs($mdb) < $moved_db && abs($mdeg) < $moved_deg} {
-            puts [format "no figure: %s: the carrier moved only %.3f dB, %.2f deg" $name $mdb $mdeg]
+            lappend out [format "no figure: %s: the carrier moved only %.3f dB, %.2f deg" $name $mdb $mdeg]
             continue
         }
 
@@ -133,35 +134,36 @@ proc strobe::main {} {
         set settled [mean_rows $rows 3 $t_ref $t_end]
         set before [mean_rows $rows 3 [expr {2*$t_ref - $t_end}] $t_ref]
         if {$settled <= 0 || abs($before - $settled) > $agree_dac*$settled} {
-            puts [format "no figure: dac_frac_%s: DAC current %.4g A in the last window, %.4g A before" $name $settled $before]
+            lappend out [format "no figure: dac_frac_%s: DAC current %.4g A in the last window, %.4g A before" $name $settled $before]
         } else {
             set frac [expr {[least $rows 3 $t_edge $t_stop]/$settled}]
-            puts [format "dac_frac_%s = %.4f" $name $frac]
+            lappend out [format "dac_frac_%s = %.4f" $name $frac]
             lappend fracs $frac
         }
 
         lassign [carrier::compare $late $ref] ddb ddeg
         if {abs($ddb) > $agree_db || abs($ddeg) > $agree_deg} {
-            puts [format "no figure: settle_ns_%s: not settled, %.3f dB and %.2f deg between windows" $name $ddb $ddeg]
+            lappend out [format "no figure: settle_ns_%s: not settled, %.3f dB and %.2f deg between windows" $name $ddb $ddeg]
             continue
         }
         set k [carrier::last_outside $amps $ref [expr {int(floor($t_edge*$fc))}] $k_last $tol_db $tol_deg]
         set ts [expr {$k < 0 ? 0.0 : max(0.0, ($k + 1)/$fc - $t_edge)}]
-        puts [format "settle_ns_%s = %.3f" $name [expr {$ts*1e9}]]
+        lappend out [format "settle_ns_%s = %.3f" $name [expr {$ts*1e9}]]
         lappend times $ts
     }
 
     # the worst of the four, only when every change gave its figure
     if {[llength $fracs] == 4} {
-        puts [format "dac_min_frac = %.4f" [tcl::mathfunc::min {*}$fracs]]
+        lappend out [format "dac_min_frac = %.4f" [tcl::mathfunc::min {*}$fracs]]
     } else {
-        puts "no figure: dac_min_frac: [expr {4 - [llength $fracs]}] of the changes gave none"
+        lappend out "no figure: dac_min_frac: [expr {4 - [llength $fracs]}] of the changes gave none"
     }
     if {[llength $times] == 4} {
-        puts [format "settle_ns = %.3f" [expr {[tcl::mathfunc::max {*}$times]*1e9}]]
+        lappend out [format "settle_ns = %.3f" [expr {[tcl::mathfunc::max {*}$times]*1e9}]]
     } else {
-        puts "no figure: settle_ns: [expr {4 - [llength $times]}] of the changes gave none"
+        lappend out "no figure: settle_ns: [expr {4 - [llength $times]}] of the changes gave none"
     }
+    puts [join $out \n]
 }
 
 # run as a script, not when sourced by the tests
