@@ -68,7 +68,7 @@ proc strobe::least {rows col t0 t1} {
 proc strobe::windows {amps t_from t_stop} {
     variable fc
     variable window
-    # a hair under a whole cycle so a window ending exactly at t_stop is kept
+    # a stop on a cycle's end, give or take rounding, keeps that cycle
     set k_last [expr {int(floor($t_stop*$fc + 1e-6)) - 1}]
     set k_ref [expr {$k_last - $window + 1}]
     set k_late [expr {$k_ref - $window}]
