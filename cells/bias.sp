@@ -18,7 +18,6 @@ XP0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.8 nf=2 ad=2.9 as=5.8 pd=20.
 * reference branches, 100 uA a mirror device
 * l=0.8 for output resistance: about 1% over the supply range (l=0.35 gave 6%)
 XPDAC vbn_dac vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XRDAC vbn_dac vbn_dac vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPD1 vbn_d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XRD1 vbn_d1 vbn_d1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * 200 uA: the stage-2 gate net is several pF

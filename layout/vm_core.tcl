@@ -131,7 +131,8 @@ set vdd_x 2.8
 
 # unit array: 5 x 13 sites of 9.26 x 1.93, each the kit's 8 um finger turned to run along
 # x. The core of 3 x 11 (rows from the bottom) sits in a ring of dummies, and each bit is
-# point-symmetric about the centre site, which is bit 0.
+# point-symmetric about the centre site, which is bit 0; the reference diode (r) sits
+# beside it.
 set ux0 7.77
 set uy0 1.525
 set core {
@@ -140,7 +141,7 @@ set core {
     {4 4 4}
     {2 2 3}
     {4 1 4}
-    {d 0 d}
+    {r 0 d}
     {4 1 4}
     {3 2 2}
     {4 4 4}
@@ -159,19 +160,18 @@ proc uy {r} { expr {$::uy0 + $r * 1.93} }
 # vbn_dac joiner, channel E: bits
 set yvbn [expr {[uy [expr {$nrow - 1}]] + 1.865}]
 set yE [stack [expr {$yvbn + 0.8}] 0.8 {4 3 2 1 0}]
-# switch band: code switches, inverters, sign switches, bottoms in line
+# switch band: code switches, sign switches, bottoms in line; the switch drivers in a
+# column of their own right of the sign switches
 set ybb [expr {[dict get $yE 0] + 0.75}]
 set code_x0 3.5
-set inv_x0 24.8
-set yni [expr {$ybb + 9.6}]
-set ypi [expr {$yni + 3.2}]
 set sign_x0 36.6
 set ys [expr {$ybb + 8.785}]
-# channel D: code gates, sides, sign gates
-set yD [stack [expr {$ybb + 14.3}] 0.6 {vm4 vm4b vm3 vm3b vm2 vm2b vm1 vm1b vm0 vm0b}]
+set drv_x0 50.8
+# channel D: code pins, true and complement gates, sides, sign pins and gates
+set yD [stack [expr {$ybb + 14.3}] 0.6 {vm4 vm4t vm4b vm3 vm3t vm3b vm2 vm2t vm2b vm1 vm1t vm1b vm0 vm0t vm0b}]
 dict set yD sq [expr {[dict get $yD vm0b] + 0.75}]
 dict set yD si [expr {[dict get $yD sq] + 0.8}]
-dict for {n y} [stack [expr {[dict get $yD si] + 0.75}] 0.6 {vm5 vm5b vm6 vm6b}] { dict set yD $n $y }
+dict for {n y} [stack [expr {[dict get $yD si] + 0.75}] 0.6 {vm5 vm5t vm5b vm6 vm6t vm6b}] { dict set yD $n $y }
 # channel C: tails
 set yC [stack [expr {[dict get $yD vm6b] + 1.2}] 0.9 {tqn tqp tin tip}]
 # pairs
@@ -203,6 +203,9 @@ for {set r 0} {$r < $nrow} {incr r} {
         if {$k eq "d"} {
             rect m1 [expr {$x - 4.3}] [expr {$y + 0.28}] [expr {$x - 4.155}] [expr {$y + 0.51}]
             rect m1 [expr {$x + 3.6}] [expr {$y - 0.51}] [expr {$x + 4.235}] [expr {$y - 0.2}]
+        } elseif {$k eq "r"} {
+            # diode: the upper strip joins the gate line
+            rect m1 [expr {$x + 3.6}] [expr {$y + 0.2}] [expr {$x + 4.235}] [expr {$y + 0.51}]
         } else {
             set xt [expr {$x + [dict get $bit_dx $k]}]
             v1 $xt [expr {$y + 0.395}]
@@ -267,7 +270,7 @@ foreach k {4 3 2 1 0} {
     set wd [expr {$nf == 1 ? 1.58 : $nf * 0.48 + 1.14}]
     set cy [expr {$ybb + ($w + 1.57) / 2.0}]
     foreach side {i q} {
-        set gate vm$k[expr {$side eq "q" ? "b" : ""}]
+        set gate vm$k[expr {$side eq "q" ? "b" : "t"}]
         set cx [expr {$x + $wd / 2.0}]
         set ring [expr {$wl ne "" && $w != $wl ? {glc 0} : {}}]
         nfet C${side}$k $cx $cy 1 $w $nf l 0.15 {*}$ring
@@ -294,48 +297,14 @@ foreach k {4 3 2 1 0} {
 mcon $code_x0 [expr {$ybb + 1.0}]
 rect m1 $vss_x1 [expr {$ybb + 0.855}] [expr {$code_x0 + 0.115}] [expr {$ybb + 1.145}]
 
-# ---- INVERTERS ----
-
-for {set k 0} {$k <= 6} {incr k} {
-    set x [expr {$inv_x0 + 0.79 + 1.58 * $k}]
-    nfet IN$k $x $yni 1 0.42 1 l 0.15
-    dev IP$k sky130_fd_pr__pfet_01v8 $x $ypi 0 w 0.84 nf 1 l 0.15
-    # sources into the guard rings
-    rect li [expr {$x - 0.875}] [expr {$yni - 0.085}] [expr {$x - 0.135}] [expr {$yni + 0.085}]
-    rect li [expr {$x - 0.875}] [expr {$ypi - 0.085}] [expr {$x - 0.135}] [expr {$ypi + 0.085}]
-    # gates
-    rect m1 [expr {$x - 0.145}] [expr {$yni + 0.37}] [expr {$x + 0.145}] [expr {$ypi - 0.625}]
-    rect m1 [expr {$x - 0.145}] [expr {$yni - 0.67}] [expr {$x + 0.145}] [expr {$yni - 0.37}]
-    gate_riser $x [expr {$ypi + 0.625}] [dict get $yD vm$k] 0.29
-    # drains
-    v1 [expr {$x + 0.22}] $yni
-    v1 [expr {$x + 0.22}] $ypi
-    vwire m2 [expr {$x + 0.22}] $yni $ypi 0.26
-    riser [expr {$x + 0.22}] $ypi [dict get $yD vm${k}b]
-    dict lappend ends vm$k $x 3.0
-    dict lappend ends vm${k}b [expr {$x + 0.22}]
-}
-set inv_x1 [expr {$inv_x0 + 7 * 1.58}]
-# ring supplies on m2, clear of the drain pads
-set y [expr {$yni - 0.8}]
-mcon $inv_x0 $y
-v1 $inv_x0 $y
-v1 [expr {($vss_x1 + $vss_x2) / 2.0}] $y
-hwire m2 [expr {($vss_x1 + $vss_x2) / 2.0}] [expr {$inv_x0 + 0.16}] $y 0.3
-set y [expr {$ypi + 0.8}]
-mcon $inv_x0 $y
-v1 $inv_x0 $y
-v2 $vdd_x $y
-hwire m2 $vdd_x [expr {$inv_x0 + 0.16}] $y 0.3
-set vdd_y0 $y
-# sign switch guard rings to vss through the inverters' ring
-rect li $inv_x1 [expr {$yni - 0.1}] $sign_x0 [expr {$yni + 0.1}]
+# sign switch guard rings to vss through the code switches' ring
+rect li 24.2 [expr {$ybb + 1.6}] [expr {$sign_x0 + 0.2}] [expr {$ybb + 1.8}]
 
 # ---- SIGN SWITCHES ----
 
 # drain risers of in and ip on a pair source drop of their own tail, those of qp and qn
 # where no pair drop reaches their tail's wire; source risers clear of them
-set sign {in 6 tin si {38.57 37.17} qp 5b tqp sq {41.67 40.23} ip 6b tip si {43.73 45.21} qn 5 tqn sq {47.79 46.35}}
+set sign {in 6t tin si {38.57 37.17} qp 5b tqp sq {41.67 40.23} ip 6b tip si {43.73 45.21} qn 5t tqn sq {47.79 46.35}}
 set x [expr {$sign_x0 + 1.53}]
 foreach {name g t src rx} $sign {
     nfet S$name $x $ys 1 16 4 l 0.15
@@ -348,6 +317,100 @@ foreach {name g t src rx} $sign {
     dict lappend ends $src [lindex $rx 1]
     set x [expr {$x + 3.06}]
 }
+
+# ---- SWITCH DRIVERS ----
+
+# One slice a pair at the kit's 1.58 um ring pitch, bits 6 5 4 3 2 1 0 from the left.
+# From the top: P2 (6 um, the true gate up), PB (4 um, the complement up), N1 (1 um,
+# vmKi down), N2 (0.6 um, the true gate down); rings abut along a row, rows 0.4 um
+# apart, one n-well over both pfet rows. Below them the seven l=10 resistors in one array.
+# Each slice has two m1 lanes (vmKi on the left, vmKt on the right) and two m3 lanes
+# (the pin on the left, vmKb on the right).
+set yP2 [expr {$ybb + 9.7}]
+set yPB [expr {$yP2 - 3.915 - 0.4 - 2.915}]
+set yN1 [expr {$yPB - 3.095 - 0.7 - 1.37}]
+set yN2 [expr {$yN1 - 1.37 - 0.4 - 1.17}]
+set yR [expr {$yN2 - 1.17 - 2.635 - 7.73}]
+set ypin [expr {$yN1 + 1.37 + 0.355}]
+proc sx {i} { expr {$::drv_x0 + 0.79 + 1.58 * $i} }
+set drv_bits {6 5 4 3 2 1 0}
+foreach k $drv_bits i {0 1 2 3 4 5 6} {
+    set x [sx $i]
+    dev DP2$k sky130_fd_pr__pfet_01v8 $x $yP2 0 w 6 nf 1 l 0.15 topc 0
+    dev DPB$k sky130_fd_pr__pfet_01v8 $x $yPB 0 w 4 nf 1 l 0.15 topc 0
+    dev DN1$k sky130_fd_pr__nfet_01v8 $x $yN1 0 w 1 nf 1 l 0.15 botc 0
+    dev DN2$k sky130_fd_pr__nfet_01v8 $x $yN2 0 w 0.6 nf 1 l 0.15 botc 0
+    # sources into the rings
+    foreach y [list $yP2 $yPB $yN1 $yN2] {
+        rect li [expr {$x - 0.875}] [expr {$y - 0.085}] [expr {$x - 0.135}] [expr {$y + 0.085}]
+    }
+    # pin: PB's lower gate to N1's upper gate, and up on m3 to its track
+    rect m1 [expr {$x - 0.145}] [expr {$yN1 + 0.66}] [expr {$x + 0.145}] [expr {$yPB - 2.205}]
+    v1 [expr {$x - 0.2}] $ypin
+    v2 [expr {$x - 0.4}] $ypin
+    vwire m3 [expr {$x - 0.4}] $ypin [dict get $yD vm$k] 0.33
+    v2 [expr {$x - 0.4}] [dict get $yD vm$k]
+    dict lappend ends vm$k [expr {$x - 0.4}]
+    # vmKi: N1's drain to N2's gate, and on the left m1 lane to P2's lower gate
+    rect m1 [expr {$x + 0.105}] [expr {$yN2 + 0.46}] [expr {$x + 0.335}] [expr {$yN1 - 0.5}]
+    rect m1 [expr {$x - 0.67}] [expr {$yN2 + 0.46}] [expr {$x + 0.145}] [expr {$yN2 + 0.69}]
+    rect m1 [expr {$x - 0.67}] [expr {$yP2 - 3.435}] [expr {$x + 0.145}] [expr {$yP2 - 3.205}]
+    # vmKt: both drains on the right m1 lane, up to its track
+    rect m1 [expr {$x + 0.105}] [expr {$yN2 - 0.15}] [expr {$x + 0.67}] [expr {$yN2 + 0.15}]
+    rect m1 [expr {$x + 0.105}] [expr {$yP2 + 2.4}] [expr {$x + 0.67}] [expr {$yP2 + 2.7}]
+    vwire m1 [expr {$x + 0.6}] [expr {$yN2 - 0.15}] [dict get $yD vm${k}t] 0.14
+    v1 [expr {$x + 0.6}] [dict get $yD vm${k}t]
+    dict lappend ends vm${k}t [expr {$x + 0.6}]
+    # vmKb: PB's drain on the right m3 lane, up to its track and down to the resistor
+    v1 [expr {$x + 0.22}] $yPB
+    v2 [expr {$x + 0.4}] $yPB
+    v2 [expr {$x + 0.4}] [dict get $yD vm${k}b]
+    dict lappend ends vm${k}b [expr {$x + 0.4}]
+}
+# one n-well over both pfet rows
+rect nwell [expr {[sx 0] - 1.055}] [expr {$yPB + 2.9}] [expr {[sx 6] + 1.055}] [expr {$yP2 - 3.9}]
+# resistors: vmKb at the lower end, vmKi at the upper, centred under the slices; the
+# jogs are staggered so that none crosses another lane
+set xrc [sx 3]
+dev DR sky130_fd_pr__res_high_po_0p35 $xrc $yR 0 l 10 nx 7
+foreach k $drv_bits i {0 1 2 3 4 5 6} {
+    set xr [expr {$xrc - 2.49 + 0.83 * $i}]
+    set x [sx $i]
+    set lvl [expr {$i <= 3 ? $i : 6 - $i + 1}]
+    # upper end to the vmKi lane
+    set yj [expr {$yR + 7.45 + 0.45 * $lvl}]
+    vwire m1 $xr [expr {$yR + 6.9}] [expr {$yj + 0.115}] 0.25
+    rect m1 [expr {min($xr, $x - 0.6) - 0.07}] [expr {$yj - 0.115}] [expr {max($xr, $x - 0.6) + 0.07}] [expr {$yj + 0.115}]
+    vwire m1 [expr {$x - 0.6}] [expr {$yj - 0.115}] [expr {$yP2 - 3.205}] 0.14
+    # lower end to the vmKb lane
+    set lvl [expr {$i <= 2 ? $i : 6 - $i}]
+    set yb [expr {$yR - 6.85 + 0.45 * $lvl}]
+    v1 $xr $yb
+    hwire m2 [expr {min($xr, $x + 0.4) - 0.16}] [expr {max($xr, $x + 0.4) + 0.16}] $yb 0.28
+    v2 [expr {$x + 0.4}] $yb
+    vwire m3 [expr {$x + 0.4}] $yb [dict get $yD vm${k}b] 0.33
+}
+# supplies: vss from the array's lower bar on a spine at the right, vdd on m3 from the
+# strip at the top; the rings reach them through li
+set drv_sx [expr {$drv_x0 + 11.7}]
+set drv_vx [expr {$drv_x0 + 11.75}]
+set drv_vy $yP2
+rect m1 $xz $ya [expr {$drv_sx + 0.25}] [expr {$ya + 0.4}]
+rect m1 [expr {$drv_sx - 0.25}] $ya [expr {$drv_sx + 0.25}] [expr {$yN1 + 0.3}]
+set xe [expr {[sx 6] + 0.7}]
+foreach y [list $yN1 $yN2] {
+    rect li $xe [expr {$y - 0.15}] [expr {$drv_sx + 0.1}] [expr {$y + 0.15}]
+    mcon [expr {$drv_sx - 0.1}] $y
+}
+rect li [expr {$xrc + 3.14}] [expr {$yR - 0.15}] [expr {$drv_sx + 0.1}] [expr {$yR + 0.15}]
+mcon [expr {$drv_sx - 0.1}] $yR
+foreach y [list $yP2 $yPB] {
+    rect li $xe [expr {$y - 0.15}] [expr {$drv_vx + 0.1}] [expr {$y + 0.15}]
+    mcon $drv_vx $y
+}
+vwire m1 $drv_vx $yPB $yP2 0.23
+v1 $drv_vx $yP2
+v2 $drv_vx $yP2
 
 # ---- PAIRS ----
 
@@ -401,6 +464,7 @@ rect m1 $vss_x1 [expr {$yr - 0.145}] [expr {$res_x0 + 0.115}] [expr {$yr + 0.145
 
 # ---- WIRES ----
 
+foreach k {6 5 4 3 2 1 0} { dict lappend ends vm$k 3.0 }
 dict lappend ends ip 3.0
 dict lappend ends in 3.0
 dict lappend ends qp 3.0
@@ -424,12 +488,13 @@ foreach {chan wd} {yE 0.4 yD 0.3 yC 0.5 yB 0.3} {
     }
 }
 
-# supplies
+# supplies; the vdd strip carries the loads' 2.9-3.0 mA and the drivers' mean current from
+# the pin, so it is 1.4 um wide (2.2 mA/um)
 rect m1 $vss_x1 $ya $vss_x2 $yr
-rect m1 [expr {$vdd_x - 0.2}] [expr {$vdd_y - 0.5}] [expr {$res_x0 + 5 * 3.98 - 0.79}] [expr {$vdd_y + 0.5}]
-v1 $vdd_x $vdd_y
-v2 $vdd_x $vdd_y
-vwire m3 $vdd_x $vdd_y0 $vdd_y 0.4
+rect m1 [expr {$vdd_x - 0.2}] [expr {$vdd_y - 0.5}] [expr {$drv_vx + 0.3}] [expr {$vdd_y + 0.9}]
+v1 $drv_vx $vdd_y
+v2 $drv_vx $vdd_y
+vwire m3 $drv_vx $drv_vy $vdd_y 0.5
 
 # ---- PORTS ----
 

@@ -8,8 +8,7 @@ Vip ip 0 dc 1.40 ac 0.5 0
 Vin in 0 dc 1.40 ac 0.5 180
 Vqp qp 0 dc 1.40 ac 0.5 90
 Vqn qn 0 dc 1.40 ac 0.5 270
-* vbn_dac stand-in: one diode-connected copy of the unit source fed the unit current
-XMB vbn_dac vbn_dac 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the bias's 100 uA reference branch into the core's own diode on vbn_dac
 Ib 0 vbn_dac 100u
 * driver stage-1 input stand-in: 40 fF from each output to vss
 Clp vmp 0 40f
