@@ -18,7 +18,9 @@ proc fail {msg} {
 # the leaves and their instances in cells/phaser_channel.sp
 set leaves {vm_core xchan.xvm driver xchan.xdrv bias xchan.xbias ppf xchan.xppf}
 
-# saturated devices: kind, gate, channel nets
+# saturated devices: kind, gate, channel nets. The vcm regulator's tail stand-in (gate on
+# vcm, between ncm and vss) and the upper of its two feed devices (between vdd and xpm) are
+# in triode by design and are left out.
 set saturated {
     {nfet ip vmn tip} {nfet in vmp tip}
     {nfet vbn_dac b0 vss} {nfet vbn_dac b1 vss} {nfet vbn_dac b2 vss} {nfet vbn_dac b3 vss}

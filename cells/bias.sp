@@ -28,19 +28,22 @@ XRD2A vbn_d2 vbn_d2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.35 nf=4 ad=2.32 as=
 XRD2B vbn_d2 vbn_d2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * vcm regulator: the ppf's CM network is its dominant pole, so no compensation cap
-* 18 uA into the sense device: two l=0.8 copies in series, four times the area of one
-* for matching (vcm moves 2-4 mV for each mV of mismatch here)
-XPRA xpm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XPRB xs vbp xpm vdd sky130_fd_pr__pfet_01v8 w=16 l=0.8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* sense device: the vm_core pair's type and length; w=4.64 for matching (w=0.58 gave
-* 42 mV sigma of Vt)
-XMS xs vcm ncm vss sky130_fd_pr__nfet_01v8 w=4.64 l=0.15 nf=2 ad=0.6728 as=1.3456 pd=5.22 ps=10.44
-* about 30 kohm: stands for the tail stack, 0.55 V at 18 uA
-XRT ncm vss vss sky130_fd_pr__res_high_po w=0.69 l=63
-* gain stage; its Vgs holds xs at 0.65-1.0 V, so the sense device stays saturated
-XNG y xs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPY y y vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 10:1 output: sources mA while the ppf charges; wide for saturation at 0.16 V
+* 11 uA into the sense device: two copies of the master's 10 um finger in series
+XPRA xpm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPRB xs vbp xpm vdd sky130_fd_pr__pfet_01v8 w=10 l=0.8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* sense device: the vm_core pair's length; 0.42 um fingers raise its Vgs 40 mV (narrow-
+* channel threshold), which keeps it saturated under xs at 1.98 V and 85 C
+XMS xs vcm ncm vss sky130_fd_pr__nfet_01v8 w=4.62 l=0.15 nf=11 ad=0.7308 as=0.7308 pd=8.52 ps=8.52
+* tail stand-in, in triode with its gate on vcm: the sense threshold cancels out of its
+* overdrive, so its drop follows mobility and temperature as the unit sources' Vdsat
+* does (about 2.7 x, 0.41-0.58 V); W/L centres vcm at ss, 1.62 V, 85 C; l=2.8 for matching
+XRN ncm vcm vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=2.8 nf=1 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+* gain stage: its Vgs at 6-16 uA holds xs; width for the slewing current into y
+XNG y xs vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
+* 2.7:1 output mirror, the output's finger: a wide diode keeps the pole at y above the
+* loop's crossover
+XPY y y vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* output: sources about 0.5 mA while the ppf charges; wide for saturation at 0.16 V
 XPO vcm y vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * standing current of the output, 25 uA
 XNBL vcm iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74

@@ -19,7 +19,9 @@ Vdrv0 drv0 0 0
 
 * test current into vcm
 Iinj 0 xchan.vcm dc 0 ac 1
-* 1 F on the sense node nulls the loop for the open-loop impedance; 1e-21 F is nothing
+* 1 F on the sense node nulls the loop for the open-loop impedance; 1e-21 F is nothing.
+* Both of the regulator's paths from vcm (the sense device's gate, and the tail stand-in's
+* gate through the sense device's source) reach the gain stage only through this node.
 Ckill xchan.xbias.xs 0 1e-21
 
 .control
