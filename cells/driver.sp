@@ -63,9 +63,10 @@ XM2B rf_outp s1n t2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.
 * tail, 360 units of 4/0.35 from vbn_d2. Its 8.4 mA sets stage-2 compression, and
 * l=0.35 keeps Vdsat low with no signal at ss, 1.62 V, 85 C.
 XMT2 t2 vbn_d2 vss vss sky130_fd_pr__nfet_01v8 w=1440 l=0.35 nf=360 ad=208.8 as=210 pd=1544 ps=1553
-* loads, 142 ohm for a 0.60 V drop
-XR2A vdd rf_outn vss sky130_fd_pr__res_high_po w=5.73 l=1.22
-XR2B vdd rf_outp vss sky130_fd_pr__res_high_po w=5.73 l=1.22
+* loads, 137 ohm for a 0.58 V drop, so the pair keeps its margin at full swing
+* with high-R passives
+XR2A vdd rf_outn vss sky130_fd_pr__res_high_po w=5.73 l=1.14
+XR2B vdd rf_outp vss sky130_fd_pr__res_high_po w=5.73 l=1.14
 
 *** WIRE LOADS
 * wire load
