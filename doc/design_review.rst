@@ -160,7 +160,9 @@ Each block's shortest bench was run once outside the check at the crossings that
 specification's ranges allow: slow transistors with low-R, low-C passives, fast
 transistors with high-R, high-C passives, and the skewed sf and fs corners, each at
 1.62/1.98 V and -20/85 C, beside the locked corners (``make crossed``; record in
-``doc/records/crossed.md``). The locked corners stay as they are.
+``doc/records/crossed.md``). The locked corners stay as they are. The headroom and the
+vcm loop are now rows at those corners in ``signoff/crossed.toml``, which ``make check``
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -172,17 +174,17 @@ transistors with high-R, high-C passives, and the skewed sf and fs corners, each
      - Fix
      - Test or run
    * - X-1
-     - The vcm regulator's sense device leaves saturation with fast transistors and high-R resistors at 85 C, 1.98 V (headroom -59 mV; the loop's gain falls to 7.4 dB from 24-39 dB), and keeps 22 mV at sf, 85 C, 1.98 V. Its source follows the tail-stack resistor up while the gain stage's Vgs, which holds its drain, falls.
+     - The vcm regulator's sense device left saturation with fast transistors and high-R resistors at 85 C, 1.98 V (headroom -59 mV; the loop's gain fell to 7.4 dB from 24-39 dB), and kept 22 mV at sf, 85 C, 1.98 V. Its source followed the tail-stack resistor up while the gain stage's Vgs, which holds its drain, fell.
      - medium
-     - None yet. Three attempts (a longer gain stage, a wider diode load, a larger standing current) each cost either vcm settling (114-137 ns against 37 ns) or the output device's headroom at the locked ss corner (11.6-26.8 mV); design notes. A tail reference that follows the transistors instead of the resistor remains. Listed in ``signoff/pending``.
-     - ``make crossed``: headroom and bias_loop at the crossed corners.
+     - The tail stand-in is a triode nfet gated by vcm (R-8), and the sense device's narrow fingers lower its source: 65.1 mV at the first condition and 62.4 mV at the second. Three earlier attempts on the resistor stand-in (a longer gain stage, a wider diode load, a larger standing current) each cost vcm settling or the output device's headroom; design notes.
+     - Project rows headroom_crossed and vcm_loop_pm_crossed at ss with low R and C, ff with high R and C, sf and fs, each at 1.62/1.98 V and -20/85 C (``signoff/crossed.toml``, run by ``make check``).
    * - X-2
-     - The DAC unit sources keep 8.5 mV above Vdsat with slow transistors and low-R resistors at 85 C, 1.62 V: the tail voltage follows the resistor corner (about 13 %, 160 mV) inside a window of about 130 mV at 1.62 V.
+     - The DAC unit sources kept 8.5 mV above Vdsat with slow transistors and low-R resistors at 85 C, 1.62 V: the tail voltage followed the resistor corner (about 13 %, 160 mV) inside a window of about 130 mV at 1.62 V.
      - medium
-     - As X-1, the same reference; listed in ``signoff/pending``.
-     - ``make crossed``: headroom.
+     - As X-1, the same reference: 89.9 mV there.
+     - Row headroom_crossed (crossed).
    * - X-3
-     - The stage-2 pair keeps 49.3 mV with fast transistors and high-R resistors at -20 C, 1.98 V.
+     - The stage-2 pair kept 49.3 mV with fast transistors and high-R resistors at -20 C, 1.98 V; with vcm following the transistors (about 233 mV lower there) the larger swing leaves 43.7 mV.
      - low
-     - None; 0.7 mV under the project's line, listed in ``signoff/pending``.
-     - ``make crossed``: headroom.
+     - The stage-2 loads are 137 ohm instead of 142 ohm, which lifts the drain without moving the gate or the tail: 60.5 mV there, for 0.07 dB of op1db at ff, 1.62 V, 85 C (-6.93 dBm).
+     - Row headroom_crossed (crossed).

@@ -73,28 +73,32 @@ X-3), and the record is `doc/records/crossed.md`.
 `layout/vm_core.tcl` places every device of `cells/vm_core.sp` from the kit's Magic
 generators and wires it with explicit shapes. The 31 unit sources sit in a 3 x 11
 common-centroid core with bit 0 at the centre and every other bit point-symmetric about
-it, inside a full ring of dummies; each pair device is split in two halves mirrored
-about the row centre, the load resistors are in A-B-B-A order with end dummies, and the
-gate and output wires run between vss shields. It covers 4312 um2 and extracts to 165
-MOSFETs. `signoff run signoff/vm_core.toml` gives zero DRC errors in the KLayout deck and
-in Magic's full rules, an LVS match, and the gain-span row above; the planted fault
+it, inside a full ring of dummies; the DAC's reference diode takes a site of the centre
+row beside them, so the bias sends vm_core a current, not a gate voltage. Each pair
+device is split in two halves mirrored about the row centre, the load resistors are in
+A-B-B-A order with end dummies, and the gate and output wires run between vss shields.
+The seven switch drivers sit in a column beside the sign switches, one slice a switch
+pair, so that every code change makes before it breaks. The vdd strip at the pin is
+1.4 um of met1 (2.2 mA/um). The core covers 5617 um2 and extracts to 179 MOSFETs.
+`signoff run signoff/vm_core.toml` gives zero DRC errors in the KLayout deck and in
+Magic's full rules, an LVS match, and the gain-span row above; the planted fault
 `unit_wrong_bit` (one unit's drain on the wrong bit) fails LVS. The picture is drawn from
 the built GDS by `make layout-png`.
 
 ## Commands
 
-    make check     # the test command (CI runs it): make test, the drawn core and its
-                   # signoff run beside the controller's flow, then signoff run on
-                   # signoff/phaser.toml, then prints signoff/pending
+    make check     # the test command (CI runs it): make test, the drawn core's signoff run
+                   # and the crossed corners beside the controller's flow, then signoff run
+                   # on signoff/phaser.toml, then prints signoff/pending
     make trim      # build the 64-state table at tt and apply it at 1.8 V, 27 C and at the
                    # four supply and temperature extremes; prints the results
-    make test      # tcltest cases of the trim, the netlist lookup, the posts, the model's
+    make test      # tcltest cases of the trim, the netlist look-ups, the posts, the model's
                    # parameter reader and the controller bench's parsers
     make layout    # build/gds/vm_core.gds from layout/vm_core.tcl (Magic, batch)
     make flow      # the controller through the kit's sky130hd flow, into build/flow
     make model-params  # the model's parameters and trim table at tt (model/*_tt.txt)
     make beams     # a thousand beam trials with the model; record doc/records/beams_tt.md
-    make crossed   # each block's shortest bench at crossed corners; doc/records/crossed.md
+    make crossed   # each block's shortest bench at the crossed corners; doc/records/crossed.md
     make plots     # the datasheet's plots into doc/plots (needs gnuplot)
 
 `signoff sim signoff/phaser.toml BENCH --corner tt` runs one bench at one corner while
@@ -128,17 +132,18 @@ loop.
   flow.
 - `model/` the real-number model `phaser_model.sv`, its sweep, the beam trials, and the
   generated parameters and trim table at tt.
-- `benches/` plain ngspice decks (`p1db`, `drvphase`, `wake`, `power`, with Tcl posts),
-  the command benches `trim.tcl`, `headroom.tcl`, `model.tcl`, `ctrl.tcl` and
-  `ctrl_flow.tcl`, the shared fixture `fixture.inc`, `crossed.toml` for `make crossed`,
-  and `blocks/` with the block benches.
+- `benches/` plain ngspice decks (`p1db`, `drvphase`, `wake`, `power`, `strobe`, with Tcl
+  posts), the command benches `trim.tcl`, `headroom.tcl`, `model.tcl`, `ctrl.tcl` and
+  `ctrl_flow.tcl`, `deck.tcl` (runs a deck whose device probes are look-ups by net, for
+  `power`, `strobe` and the driver's block bench), the shared fixture `fixture.inc`,
+  `crossed.toml` for `make crossed`, and `blocks/` with the block benches.
 - `tcl/` the trim's procedures (`trim.tcl`), the model bench's (`model.tcl`), the netlist
-  lookup that finds vm_core's devices by their nets (`netlist.tcl`), the carrier
+  look-ups that find devices by the nets they join (`netlist.tcl`), the carrier
   demodulation of the posts (`carrier.tcl`), and the plot and record generators.
 - `tests/` tcltest cases, their inputs in `tests/cases/`, and the planted faults
   (`faults/*.patch`, each a deliberate test bug that sign-off applies to a copy).
-- `signoff/` the configurations `phaser.toml` and `vm_core.toml`, the locked limits (an
-  unchanged copy) and the pending list.
+- `signoff/` the configurations `phaser.toml`, `vm_core.toml` and `crossed.toml`, the
+  locked limits (an unchanged copy) and the pending list.
 - `doc/` the datasheet, `design_review.rst` (the review findings with their fixes and
   runs), `design-notes.md` (each design failure met: cause and fix), `controller.md`,
   `records/` (results of the long make targets) and `plots/`.

@@ -57,6 +57,46 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
 - **The wake post refused its own data** ("vcm.dat ends before 1000 ns"): the last
   sample lies at 999.99999997 ns. Fix: the guard is 999 ns.
 
+- **The vcm reference followed the resistor corner, not the transistors** (the crossed
+  corners and the mismatch seeds below). Fix: the tail stand-in is an nfet in triode
+  with its gate on vcm (XRN, w=0.66 l=2.8), in place of the 30 kohm res_high_po. The
+  sense device's threshold cancels out of its overdrive, so its drop follows mobility and
+  temperature as the unit sources' Vdsat does: ncm is 2.5-2.8 times the units' Vdsat over
+  tt, ss, ff, sf and fs at -20 and 85 C, and vcm sits about 64 mV lower at tt, centred
+  in its window at ss, 1.62 V, 85 C. The l=2.8 keeps its Vt sigma near 4 mV; vcm's
+  sigma over 12 seeds is about 10 mV (13.5 mV before). Headroom at the crossed corners
+  (`signoff sim signoff/crossed.toml headroom`, schematic bias, extracted core): the
+  sense device 65.1 mV (was -59 mV) with fast transistors and high-R passives at 85 C,
+  1.98 V and 62.4 mV (was 22 mV) at sf there; the unit sources 89.9 mV (was 8.5 mV) with
+  slow transistors and low-R passives at 85 C, 1.62 V. On 12 seeds at ss, 1.62 V, 85 C
+  the least margin is 60.6 mV, set by the driver's tail devices; the output device keeps
+  91.6 mV or more (35.5 mV on the worst seed before). The cost: headroom at tt falls
+  from 170.9 to 125.5 mV, and the cold corners lose about 10 mV, since the stand-in's
+  temperature slope is steeper than the window's.
+- **The vcm-gated stand-in alone cut the loop's phase margin to 25-38 deg at 1.98 V, and
+  the sense device left saturation at ff and sf, 85 C, 1.98 V (-4.5 and -8.0 mV).**
+  Cause: the triode device is a sink controlled by vcm (gm 40 uS and gds 18 uS against
+  the resistor's 33 uS) and raises the sense stage's output resistance: 45.5 against
+  32.4 dB of loop gain, crossover 221 against 122 MHz (tt, -20 C, 1.98 V); its gate
+  loads vcm. Separately, xs is the gain stage's Vgs, which falls at 1.98 V as the output
+  device's channel-length modulation cuts the gain-stage current to about a third. Fix:
+  the 0.66/2.8 stand-in, the sense device in 0.42 um fingers (the narrow-channel
+  threshold raises its Vgs by about 40 mV at the same Vdsat, which lowers ncm), an 11 uA
+  feed (was 18 uA), and a 2.7:1 output mirror (was 10:1) with a wider gain stage (1.68/
+  0.5): phase margin 54.3 deg and sense margin 62.4 mV at worst over the locked and
+  crossed conditions.
+- **Rejected while the loop was reworked** (scratch decks, schematic bias): the gain stage
+  at l=1 to lift xs by 37 mV settled vcm in 47.2 ns at ss, 1.62 V, 85 C, because the
+  charging current into the ppf is the mirror ratio times the gain stage's largest
+  current; 40 fF on xs put its pole under the ppf network's zero near 26 MHz (phase
+  margin 40-61 deg); 40 kohm of degeneration on the gain stage gave 45-84 deg but settled
+  vcm in 127 ns; the output device at w=20 lost 24 mV at ss, 1.62 V, 85 C, since its
+  Vdsat in weak inversion rises with current density; a second diode on y at 25 uA of
+  standing current took the bias to 503.7 uA at 1.98 V. With the regulator as built,
+  vcm settles in 14.1-36.2 ns over the locked and crossed conditions (wake bench), the
+  bias draws 489-497 uA over 1.62-1.98 V at tt, and the reference branches keep
+  -2.3/+1.9 % over the supply range.
+
 ## vm_core
 
 - **vm_core compressed at -3.5 dBm (output-referred) at code 15** with its output CM at
@@ -85,6 +125,42 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   about 25 fF is the coupling of the kit devices' full-length source and drain strips to
   the tail nodes, and 10.6 fF is gate to drain. Kept as drawn: shorter strip metal would
   add wire resistance that the capacitance-only extraction does not simulate.
+
+- **A code change stopped the DAC current.** The strobe bench (`signoff sim
+  signoff/phaser.toml strobe`, extracted core) at ss, 1.62 V, 85 C, a = 16, drv 7, with
+  vm6 and vm5 falling, dropped the DAC total to 5.0 % of its settled value, and the
+  carrier settled 2.05 ns after the code edge (1.23 ns at tt); a = 16 -> 15 kept 36 %
+  and 15 -> 16 kept 48-51 %. Cause: each switch pair took its true gate from the pin and
+  its complement from a minimum inverter, so the pair broke before it made. Fix: a local
+  driver for every pair (below). After it the bench reads 0.980-0.988 of the settled
+  current and 1.23-1.64 ns at the 12 conditions.
+- **A chain of two skewed inverters could not make before break at ss.** Pin, inverter
+  to the complement, inverter to the true gate, both fast-rising and slow-falling (6 um
+  pfet, 0.6 um nfet): the DAC current fell to 8 % on a rising sign at ss, 1.62 V, 85 C
+  (scratch block deck, schematic). Cause: in a chain the true gate waits for its
+  complement to fall, and the second pfet turns on only below about vdd - |Vtp|, 1.0 V,
+  while at ss and 1.62 V a switch stops carrying its current below a gate of 1.1-1.2 V.
+  Fix: the complement is pulled up straight from the pin (4 um pfet) and falls only
+  through a 9.5 kohm res_high_po into the first stage's output; the true gate is one
+  inverter after that node, so it rises about 0.3 ns after the pin while the complement
+  is still above 1.2 V, and falls only after the complement is up.
+- **A short driver resistor let the small bits break first.** With l=8.3 and bits 0-2 at
+  minimum size, the DAC current fell to 57.5 % at ss, 1.62 V, -20 C on a = 16 -> 15, and
+  b0-b2 fell to 0.09 V (scratch block deck, schematic). Cause: the small bits'
+  complement time constant, about 100 ps, was shorter than their true gate's rise
+  through a 0.84 um pfet. Fix: every slice alike (4, 6, 1 and 0.6 um) with l=10; the
+  worst of 12 conditions was 96.9 % at l=10, 90.6 % at l=6, 55 % at l=3.
+- **The first driver rows failed DRC** (KLayout: 2 difftap.3, 14 licon.2, 1 li.3; Magic
+  16 li.3, 37 diff/tap.3) where their guard rings abutted. Fix: rows 0.4 um apart, each
+  with its own ring, and one n-well over both pfet rows, which also cleared nwell.2a and
+  hvi.5 between two wells 0.04 um apart.
+- **The drivers cost area.** They sit in a column right of the sign switches, so the core
+  grew from 4312 to 5617 um2; the old inverter site (about 12 x 14 um) is now empty.
+  The extracted core holds 179 MOSFETs (165 before: 14 inverter devices out, 28 driver
+  devices in, and XRDAC in a former dummy site of the unit array's centre row), against
+  the 180 of the device budget. The vdd strip near the pin is 1.4 um of met1 (2.2 mA/um
+  with the drivers' mean current, about 28 uA at a 50 MHz strobe with every bit
+  toggling; about 4 mV over its first 16 um, a hand estimate).
 
 ## Driver
 
@@ -144,6 +220,18 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   1.98 V (tt). Cause: the l=0.35 tail loses current to channel-length modulation (8.03
   against 8.69 mA; its Vds is 0.27 V at 1.62 V and 0.56 V at 1.98 V). Open: it is the
   largest term of op1db at 1.62 V, and stage 2 stays short of its -1 dBm block line.
+
+- **The stage-2 pair kept 43.7 mV at full swing with fast transistors and high-R
+  passives** (ff_highrc, -20 C, 1.98 V, drv 7; 49.3 mV before the vcm rework). Cause: the
+  margin at the peak is about Vd,min - Vg,max + Vth; the lower vcm raised the core's
+  gain and with it the swing, and high-R loads drop and swing more. Fix: the stage-2
+  loads at 137 ohm (l=1.14) instead of 142 ohm, which lifts the drain by about
+  4.2 mA x 5 ohm and moves neither the gate nor the tail: 60.5 mV (about 3.7 mV an ohm)
+  for 0.07 dB of op1db at ff, 1.62 V, 85 C (-6.931 against -6.865 dBm) and 0.04 dB of
+  s21 at tt (`signoff sim signoff/crossed.toml headroom --corner ff_highrc --at vdd=1.98
+  --at temp=-20`, schematic driver, extracted core). Rejected: a larger R1, which lowers
+  the stage-1 common mode about 29 mV for 15 ohm that the stage-2 tail's 64-77 mV at ss,
+  1.62 V, 85 C cannot give up, and a narrower pair, about 0.35 dB of op1db.
 
 ## Trim
 
@@ -242,10 +330,9 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
      of it): the sense device is fixed at 100 uA, but the output device then keeps
      11.6 mV (100 uA) or 26.8 mV (50 uA) at the locked ss corner, 85 C, 1.62 V, against
      66.8 mV.
-  The bias stays as it was; the three cases are listed in `signoff/pending`. A tail
-  reference that tracks the transistors instead of the resistor (a replica of the unit
-  source and switch) is the fix that remains; it changes vcm at every corner and needs
-  the whole check again.
+  The bias stayed as it was then, and the three cases were listed in `signoff/pending`.
+  The transistor tail stand-in of the Bias section closed the first two; the crossed
+  corners are now rows of `signoff/crossed.toml`.
 - **Clock-tree hold repair stopped with RSZ-0060 after inserting 629 hold buffers.**
   Cause: the 0.25 ns clock uncertainty applied to hold too, and with a 0.2 ns hold
   margin almost every short table-feedback path needed buffers. Fix: the uncertainty on
