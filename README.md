@@ -22,34 +22,41 @@ with its extracted netlist in place.
 
 ## Results
 
-`make check` (the CI command) ends SIGNOFF PASS on both configurations, with only the
-crossed-corner cases below on the project's pending list; a clean-clone run took 30.3
-min. The channel figures below come from that run. They are simulated
-with the extracted vm_core and the schematics of ppf, driver and bias; the signoff
-table marks these rows "on the schematic" because three of the four blocks have no
-layout. Each figure is the worst over the conditions named, and `signoff run` writes every
-value to `build/signoff/phaser/spec/values.csv`. Limits are the specification's
-(section 6) unless the row is named as the project's own. The datasheet
-(`doc/datasheet.md`) gives the same figures with the trim procedure and the plots.
+`make check` (the CI command) ends SIGNOFF PASS on all three configurations
+(`phaser.toml`, `vm_core.toml`, `crossed.toml`) with nothing on the project's pending
+list. A clean-clone run of `.ci/run` took 24.6 min and 156 core-minutes of CPU (user and
+system time of `/usr/bin/time`) on 8 cores, against the project's budget of 30 min and
+160 core-minutes. The channel figures below come from that run. They are simulated with
+the extracted vm_core and the schematics of ppf, driver and bias; the signoff table
+marks these rows "on the schematic" because three of the four blocks have no layout.
+Each figure is the worst over the conditions named, and `signoff run` writes every value
+to `build/signoff/NAME/spec/values.csv`. Limits are the specification's (section 6)
+unless the row is named as the project's own. The datasheet (`doc/datasheet.md`) gives
+the same figures with the trim procedure and the plots.
 
 | Row | Figure | Limit | Conditions | Source and command |
 |---|---|---|---|---|
-| phase_rms | 1.33 deg worst (tt 0.79-0.91, ss 0.85-1.02, ff 1.06-1.33); untrimmed 4.94-6.89 deg | at most 2.8 deg | tt, ss, ff, each at 1.62/1.98 V and -20/85 C, worst of 2.40/2.44/2.48 GHz | extracted core, `make check` |
-| phase_rms_typical | 0.846 deg | at most 2.8 deg | tt, 1.8 V, 27 C | extracted core, `make check` or `make trim` |
-| phase_rms_mismatch | 0.965 deg worst (30 seeds: 0.797-0.965) | at most 2.8 deg | tt, table rebuilt for each seed | extracted core, `make check` |
-| gain_rms | 0.139 dB worst (tt 0.048-0.064, ss 0.059-0.071, ff 0.074-0.139); untrimmed 0.080-0.241 dB | at most 0.8 dB (stretch 0.4) | as phase_rms | extracted core, `make check` |
-| gain_rms_mismatch | 0.072 dB worst (30 seeds: 0.038-0.072) | at most 0.8 dB | as phase_rms_mismatch | extracted core, `make check` |
-| s21 (levelled gain) | +5.20 dB worst (tt 8.6-12.8, ss 10.0-13.8, ff 5.2-12.5) | at least -6 dB (stretch 0) | as phase_rms | extracted core, `make check` |
-| op1db | -6.89 dBm worst (tt -6.32 to -4.73, ss -5.93 to -4.28, ff -6.89 to -5.00) | at least -8 dBm | every corner at 1.62/1.98 V and -20/85 C, lower of the two bounding pairs | extracted core, transient, `make check` |
-| drv_phase | 0.50 deg worst (0.38-0.50); range 1.35-1.52 dB, steps 0.21-0.24 dB, monotonic | at most 4 deg | as op1db | extracted core, `make check` |
-| wake | 34.1 ns worst (tt 28.0-30.0, ss 29.2-34.1, ff 26.3-28.4); vcm within 1 % in 22.3-37.5 ns | at most 250 ns | as op1db | extracted core, transient, `make check` |
-| wake_typical (project) | 28.8 ns | at most 100 ns | tt, 1.8 V, 27 C | extracted core, transient, `make check` |
-| power | 27.9 mW (drv 7); 32.0 mW at 1.98 V and 23.8 mW at 1.62 V, reported | at most 32 mW | tt, 1.8 V | extracted core, transient, `make check` |
-| pd_current | I(vdd) 0.149 uA with en low; the 50 uA reference still flows from its own pin | reported | tt, 85 C | extracted core, transient, `make check` |
-| headroom (project) | 66.8 mV worst (ss, 1.62 V, 85 C) | at least 50 mV | every corner, 1.62/1.98 V, -20/85 C; drv 7 and drv 0, quiet and at full swing | extracted core, `make check` |
-| vcm_loop_pm (project) | 64.6 deg worst (ff, 1.98 V, 85 C) | at least 45 deg | as headroom | extracted core, `make check` |
-| model_agreement | 0.011 deg (model 0.835 deg, transistors 0.846 deg) | at most 1 deg | tt, 1.8 V, 27 C | model from block simulations against the extracted core, `make check` |
-| model_ppf_quadrature, model_ppf_balance (project) | 0.33 deg, 0.039 dB | at most 3 deg, 0.5 dB | tt, balanced split, 2.40-2.48 GHz | model, `make check` |
+| phase_rms | 1.35 deg worst (tt 0.81-0.90, ss 0.79-0.97, ff 1.08-1.35); untrimmed 4.90-6.83 deg | at most 2.8 deg | tt, ss, ff, each at 1.62/1.98 V and -20/85 C, worst of 2.40/2.44/2.48 GHz | extracted core, `make check` |
+| phase_rms_typical | 0.844 deg | at most 2.8 deg | tt, 1.8 V, 27 C | extracted core, `make check` or `make trim` |
+| phase_rms_mismatch | 0.902 deg worst (30 seeds: 0.783-0.902) | at most 2.8 deg | tt, table rebuilt for each seed | extracted core, `make check` |
+| gain_rms | 0.136 dB worst (tt 0.047-0.064, ss 0.061-0.072, ff 0.074-0.136); untrimmed 0.079-0.244 dB | at most 0.8 dB (stretch 0.4) | as phase_rms | extracted core, `make check` |
+| gain_rms_mismatch | 0.072 dB worst (30 seeds: 0.042-0.072) | at most 0.8 dB | as phase_rms_mismatch | extracted core, `make check` |
+| s21 (levelled gain) | +5.08 dB worst (tt 8.6-12.8, ss 10.0-13.7, ff 5.1-12.6) | at least -6 dB (stretch 0) | as phase_rms | extracted core, `make check` |
+| op1db | -6.93 dBm worst (tt -6.38 to -4.80, ss -5.98 to -4.34, ff -6.93 to -5.05) | at least -8 dBm | every corner at 1.62/1.98 V and -20/85 C, lower of the two bounding pairs | extracted core, transient, `make check` |
+| drv_phase | 0.51 deg worst (0.38-0.51); range 1.35-1.52 dB, steps 0.21-0.24 dB, monotonic | at most 4 deg | as op1db | extracted core, `make check` |
+| wake | 33.7 ns worst (tt 27.1-30.0, ss 29.2-33.7, ff 25.9-27.5); vcm within 1 % in 19.4-36.1 ns | at most 250 ns | as op1db | extracted core, transient, `make check` |
+| wake_typical (project) | 28.4 ns | at most 100 ns | tt, 1.8 V, 27 C | extracted core, transient, `make check` |
+| power | 27.8 mW (drv 7); 31.9 mW at 1.98 V and 23.8 mW at 1.62 V, reported | at most 32 mW | tt, 1.8 V | extracted core, transient, `make check` |
+| pd_current | I(vdd) 0.219 uA with en low; the 50 uA reference still flows from its own pin | reported | tt, 85 C | extracted core, transient, `make check` |
+| headroom (project) | 65.1 mV worst (ff, 1.98 V, 85 C, the vcm regulator's sense device) | at least 50 mV | every corner, 1.62/1.98 V, -20/85 C; drv 7 and drv 0, quiet and at full swing | extracted core, `make check` |
+| headroom_mismatch (project) | 63.2 mV worst (12 seeds: 63.2-85.7) | at least 50 mV | ss, 1.62 V, 85 C, fixed mismatch seeds | extracted core, `make check` |
+| headroom_crossed (project) | 60.5 mV worst (ff transistors with high-R passives, -20 C, 1.98 V, the stage-2 pair) | at least 50 mV | ss with low R and C, ff with high R and C, sf, fs, each at 1.62/1.98 V and -20/85 C | extracted core, `make check` (`signoff/crossed.toml`) |
+| vcm_loop_pm (project) | 54.6 deg worst (ff, 1.98 V, 85 C) | at least 45 deg | as headroom | extracted core, `make check` |
+| vcm_loop_pm_crossed (project) | 54.3 deg worst (ff with high R and C, 1.98 V, 85 C) | at least 45 deg | as headroom_crossed | extracted core, `make check` (`signoff/crossed.toml`) |
+| strobe_dac_current (project) | 0.980 of the settled DAC current at least (0.980-0.988) | at least 0.8 | every corner, 1.62/1.98 V, -20/85 C; both sign bits flipped and a = 15 <-> 16, each both ways, drv 7 | extracted core, transient, `make check` |
+| strobe_settle (project) | 1.64 ns worst (1.23-1.64) | at most 3 ns | as strobe_dac_current; code edge to within 0.5 dB and 3 deg of the new state | extracted core, transient, `make check` |
+| model_agreement | 0.008 deg (model 0.837 deg, transistors 0.844 deg) | at most 1 deg | tt, 1.8 V, 27 C | model from block simulations against the extracted core, `make check` |
+| model_ppf_quadrature, model_ppf_balance (project) | 0.34 deg, 0.039 dB | at most 3 deg, 0.5 dB | tt, balanced split, 2.40-2.48 GHz | model, `make check` |
 | ctrl_bench | 0 failures (801 checks on the RTL, 801 on the flow's netlist) | 0 | Icarus, sclk at clk/4 with random phase, the model's table | RTL and gate-level netlist, `make check` |
 | ctrl_setup_slack, ctrl_hold_slack | 10.27 ns, 0.194 ns (fast corner) | at least 0 | sky130hd slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), 5 % derate, 50 MHz | the flow's final layout with parasitics, `make check` |
 | ctrl_drc | 0 (router 0, KLayout 0, antenna 0) | 0 | the flow's final layout | `make check` |
@@ -61,10 +68,14 @@ the stage-1 current so that it no longer sets op1db. The per-state table of a tr
 (phase and gain error of each state, untrimmed beside trimmed, and the count of states
 at each driver code) is written to `results.md` in its run folder; `make trim` prints it.
 
-At crossed corners (slow transistors with low-R passives, fast with high-R, sf and fs),
-run outside the check by `make crossed`, three devices fall under the project's 50 mV
-headroom line; they are listed in `signoff/pending` and `doc/design_review.rst` (X-1 to
-X-3), and the record is `doc/records/crossed.md`.
+The vcm reference follows the transistors: the regulator's tail stand-in is an nfet in
+triode with its gate on vcm, so vcm sits in the middle of its window at ss, 1.62 V, 85 C
+and moves with the unit sources' Vdsat rather than with the resistor corner.
+`signoff/crossed.toml` holds the headroom and the vcm loop at the crossed corners (slow
+transistors with low-R, low-C passives, fast with high-R, high-C, sf and fs); it has its
+own library of the four leaves and includes nothing of `phaser.toml`. `make crossed`
+runs the polyphase and vm_core block benches and the driver phase there too, outside
+the check (record `doc/records/crossed.md`).
 
 ## The drawn core
 

@@ -80,30 +80,35 @@ it helps. Limits are the specification's unless the row is the project's own.
 
 | Figure | Value | Limit | Condition | Source | Run |
 |---|---|---|---|---|---|
-| Phase error after trim, RMS | 1.33 deg (tt 0.79-0.91, ss 0.85-1.02, ff 1.06-1.33) | at most 2.8 deg | tt, ss, ff, each at 1.62/1.98 V and -20/85 C, worst of 2.40/2.44/2.48 GHz | extracted core | `make check` |
-| Phase error before trim, RMS | 4.94-6.89 deg | reported | as above | extracted core | `make check` |
-| Phase error after trim, typical | 0.846 deg | at most 2.8 deg | tt, 1.8 V, 27 C | extracted core | `make trim` |
-| Phase error after trim, mismatch | 0.965 deg (30 seeds: 0.797-0.965) | at most 2.8 deg | tt, table rebuilt for each seed | extracted core | `make check` |
-| Gain error after trim, RMS | 0.139 dB (tt 0.048-0.064, ss 0.059-0.071, ff 0.074-0.139) | at most 0.8 dB (stretch 0.4) | as phase error | extracted core | `make check` |
-| Gain error before trim, RMS | 0.080-0.241 dB | reported | as phase error | extracted core | `make check` |
-| Gain error after trim, mismatch | 0.072 dB (30 seeds: 0.038-0.072) | at most 0.8 dB | tt, 30 seeds | extracted core | `make check` |
-| Levelled gain (S21) | +5.20 dB (tt 8.6-12.8, ss 10.0-13.8, ff 5.2-12.5) | at least -6 dB (stretch 0) | as phase error | extracted core | `make check` |
-| Output 1 dB compression | -6.89 dBm (tt -6.32 to -4.73, ss -5.93 to -4.28, ff -6.89 to -5.00) | at least -8 dBm | 2.44 GHz, every corner at 1.62/1.98 V and -20/85 C, lower of code 31 at drv 0 and code 15 at drv 7 | extracted core, transient | `make check` |
-| Driver phase change over its eight codes | 0.50 deg (0.38-0.50) | at most 4 deg | as compression, worst band edge | extracted core | `make check` |
+| Phase error after trim, RMS | 1.35 deg (tt 0.81-0.90, ss 0.79-0.97, ff 1.08-1.35) | at most 2.8 deg | tt, ss, ff, each at 1.62/1.98 V and -20/85 C, worst of 2.40/2.44/2.48 GHz | extracted core | `make check` |
+| Phase error before trim, RMS | 4.90-6.83 deg | reported | as above | extracted core | `make check` |
+| Phase error after trim, typical | 0.844 deg | at most 2.8 deg | tt, 1.8 V, 27 C | extracted core | `make trim` |
+| Phase error after trim, mismatch | 0.902 deg (30 seeds: 0.783-0.902) | at most 2.8 deg | tt, table rebuilt for each seed | extracted core | `make check` |
+| Gain error after trim, RMS | 0.136 dB (tt 0.047-0.064, ss 0.061-0.072, ff 0.074-0.136) | at most 0.8 dB (stretch 0.4) | as phase error | extracted core | `make check` |
+| Gain error before trim, RMS | 0.079-0.244 dB | reported | as phase error | extracted core | `make check` |
+| Gain error after trim, mismatch | 0.072 dB (30 seeds: 0.042-0.072) | at most 0.8 dB | tt, 30 seeds | extracted core | `make check` |
+| Levelled gain (S21) | +5.08 dB (tt 8.6-12.8, ss 10.0-13.7, ff 5.1-12.6) | at least -6 dB (stretch 0) | as phase error | extracted core | `make check` |
+| Output 1 dB compression | -6.93 dBm (tt -6.38 to -4.80, ss -5.98 to -4.34, ff -6.93 to -5.05) | at least -8 dBm | 2.44 GHz, every corner at 1.62/1.98 V and -20/85 C, lower of code 31 at drv 0 and code 15 at drv 7 | extracted core, transient | `make check` |
+| Driver phase change over its eight codes | 0.51 deg (0.38-0.51) | at most 4 deg | as compression, worst band edge | extracted core | `make check` |
 | Driver gain range and largest step | 1.35-1.52 dB, steps at most 0.24 dB, monotonic | project's own | as compression | extracted core | `make check` |
-| Wake-up time | 34.1 ns (tt 28.0-30.0, ss 29.2-34.1, ff 26.3-28.4) | at most 250 ns | as compression, en edge to within 0.5 dB and 3 deg of settled | extracted core, transient | `make check` |
-| Wake-up time, typical | 28.8 ns | at most 100 ns (project's own) | tt, 1.8 V, 27 C | extracted core, transient | `make check` |
-| vcm settling to 1 % | 22.3-37.5 ns | reported (budget: time constant at most 15 ns) | as compression | extracted core, transient | `make check` |
-| Active power | 27.9 mW | at most 32 mW | tt, 1.8 V, 27 C, drv 7 | extracted core, transient | `make check` |
-| Active power at the supply ends | 23.8 mW at 1.62 V, 32.0 mW at 1.98 V | reported | tt, 27 C, drv 7 | extracted core, transient | `make check` |
-| Power-down supply current | 0.149 uA from vdd; the 50 uA reference still flows from its own pin | reported | tt, 85 C | extracted core, transient | `make check` |
-| Headroom (least Vds - Vdsat) | 66.8 mV | at least 50 mV (project's own) | every corner at 1.62/1.98 V and -20/85 C, full code, quiet and full swing, drv 7 and drv 0 | extracted core | `make check` |
-| vcm loop phase margin | 64.6 deg | at least 45 deg (project's own) | as headroom | extracted core (whole channel) | `make check` |
+| Wake-up time | 33.7 ns (tt 27.1-30.0, ss 29.2-33.7, ff 25.9-27.5) | at most 250 ns | as compression, en edge to within 0.5 dB and 3 deg of settled | extracted core, transient | `make check` |
+| Wake-up time, typical | 28.4 ns | at most 100 ns (project's own) | tt, 1.8 V, 27 C | extracted core, transient | `make check` |
+| vcm settling to 1 % | 19.4-36.1 ns | reported (budgets: time constant at most 15 ns, 1 % within 40 ns of en) | as compression | extracted core, transient | `make check` |
+| Active power | 27.8 mW | at most 32 mW | tt, 1.8 V, 27 C, drv 7 | extracted core, transient | `make check` |
+| Active power at the supply ends | 23.8 mW at 1.62 V, 31.9 mW at 1.98 V | reported | tt, 27 C, drv 7 | extracted core, transient | `make check` |
+| Power-down supply current | 0.219 uA from vdd; the 50 uA reference still flows from its own pin | reported | tt, 85 C | extracted core, transient | `make check` |
+| Headroom (least Vds - Vdsat) | 65.1 mV | at least 50 mV (project's own) | every corner at 1.62/1.98 V and -20/85 C, full code, quiet and full swing, drv 7 and drv 0 | extracted core | `make check` |
+| vcm loop phase margin | 54.6 deg | at least 45 deg (project's own) | as headroom | extracted core (whole channel) | `make check` |
+| Headroom on mismatch seeds | 63.2 mV (12 seeds: 63.2-85.7) | at least 50 mV (project's own) | ss, 1.62 V, 85 C, fixed seeds | extracted core | `make check` |
+| Headroom at crossed corners | 60.5 mV | at least 50 mV (project's own) | ss with low R and C, ff with high R and C, sf, fs, each at 1.62/1.98 V and -20/85 C | extracted core | `make check` (`signoff/crossed.toml`) |
+| vcm loop phase margin at crossed corners | 54.3 deg | at least 45 deg (project's own) | as above | extracted core (whole channel) | `make check` (`signoff/crossed.toml`) |
+| DAC current through a code change | 0.980 of settled at least (0.980-0.988) | at least 0.8 (project's own) | every corner at 1.62/1.98 V and -20/85 C; both sign bits flipped and a = 15 <-> 16, each both ways, drv 7 | extracted core, transient | `make check` |
+| Carrier settling after a code change | 1.64 ns (1.23-1.64) | at most 3 ns (project's own) | as above, code edge to within 0.5 dB and 3 deg of the new state | extracted core, transient | `make check` |
 | vm_core gain span over 128 codes | 0.475 dB (tt), 0.300 dB (ss), 0.788 dB (ff) | at most 1.5 dB (project's own) | vm_core alone, 2.44 GHz | extracted vm_core | `signoff run signoff/vm_core.toml` |
-| Model against transistors, trimmed phase RMS | 0.011 deg (model 0.835 deg, transistors 0.846 deg) | at most 1 deg | tt, 1.8 V, 27 C | model from block simulations, and extracted core | `make check` |
-| Model polyphase quadrature error, balanced split | 0.33 deg | at most 3 deg (project's own) | tt, 2.40-2.48 GHz | model | `make check` |
+| Model against transistors, trimmed phase RMS | 0.008 deg (model 0.837 deg, transistors 0.844 deg) | at most 1 deg | tt, 1.8 V, 27 C | model from block simulations, and extracted core | `make check` |
+| Model polyphase quadrature error, balanced split | 0.34 deg | at most 3 deg (project's own) | tt, 2.40-2.48 GHz | model | `make check` |
 | Model polyphase I/Q imbalance, balanced split | 0.039 dB | at most 0.5 dB (project's own) | tt, 2.40-2.48 GHz | model | `make check` |
-| Beam pointing error, four elements | 0.94 deg worst of 100 beams (1.51 deg worst of 4000) | reported | tt, steering 0/15/30/45 deg, element errors 2 deg and 0.25 dB RMS | model | `make check`; `make beams` |
+| Beam pointing error, four elements | 0.95 deg worst of 100 beams (1.50 deg worst of 4000) | reported | tt, steering 0/15/30/45 deg, element errors 2 deg and 0.25 dB RMS | model | `make check`; `make beams` |
 | Controller bench failures | 0 (801 checks on the RTL, 801 on the netlist) | 0 | Icarus, sclk at clk/4 with random phase, the model's trimmed table | RTL and the flow's gate-level netlist | `make check` |
 | Controller setup and hold slack | 10.27 ns and 0.194 ns | at least 0 | 50 MHz, sky130hd slow and fast corners, 5 % derate | the flow's final layout with parasitics | `make check` |
 | Controller DRC errors | 0 | 0 | the flow's final layout: router, KLayout deck, antennas | the flow's final layout | `make check` |
@@ -189,17 +194,28 @@ the results table, and `doc/controller.md` gives its ports, checks and flow sett
 
 With en low, every mirror gate and vcm are clamped to vss and the vcm regulator is off.
 The 50 uA reference still flows from its own pin into the always-on iref diode.
-The supply current in power-down is 0.149 uA at tt, 85 C; the reference's 50 uA comes
+The supply current in power-down is 0.219 uA at tt, 85 C; the reference's 50 uA comes
 from the bench's own source and is reported beside it.
 
 When en rises the reference branches (about 100 uA each) charge their gate nets, and
-the vcm regulator drives the polyphase's common-mode network. The vcm regulator drives the polyphase's common-mode network
-through its output device, which sources mA while the network charges, and vcm is within
-1 % in 22-38 ns. The carrier is within 0.5 dB and 3 deg of its settled value 26-34 ns after
-the enable edge over every corner, supply and temperature (limit 250 ns), and 28.8 ns at
-tt, 1.8 V, 27 C (the project's own line for the typical corner is 100 ns). The wake bench
+the vcm regulator drives the polyphase's common-mode network through its output device,
+which sources about 0.5 mA while the network charges; vcm is within 1 % in 19.4-36.1 ns. The
+carrier is within 0.5 dB and 3 deg of its settled value 25.9-33.7 ns after the enable edge over
+every corner, supply and temperature (limit 250 ns), and 28.4 ns at tt, 1.8 V, 27 C (the
+project's own line for the typical corner is 100 ns). The wake bench
 runs 500 ns and takes the settled carrier from its last 100 ns, which must agree with the
 100 ns before within 0.05 dB and 0.3 deg.
+
+## Code changes
+
+The controller applies a new entry on a strobe while the carrier runs. In vm_core each
+sign and code switch pair is driven from its own driver, in which each gate rises before
+the other falls, so no code change stops the DAC current: through a flip of both sign
+bits and through a = 15 <-> 16, in both directions, the DAC total stays at 0.980 or more of its
+settled value, and the carrier is within 0.5 dB and 3 deg of its new state within 1.64 ns
+after the code edge, over every corner, 1.62/1.98 V and -20/85 C (`strobe` bench, codes
+through 1 kohm with 100 ps source edges, drv 7). Each code pin loads its source with
+5 um of gate.
 
 ## Plots
 
@@ -230,7 +246,8 @@ element errors):
 
 ![beam](plots/beam.png)
 
-The drawn vm_core (Magic, from the kit's generators; 4312 um2):
+The drawn vm_core with its switch drivers (Magic, from the kit's generators; 5617 um2,
+179 MOSFETs extracted):
 
 ![vm_core layout](vm_core_layout.png)
 
@@ -240,12 +257,17 @@ The drawn vm_core (Magic, from the kit's generators; 4312 um2):
   schematics with estimated wire loads, and the extracted vm_core has capacitance only
   (no wire resistance, no inductance).
 - No noise analysis of any kind; ngspice's devices are silent in transient.
-- No measurement of the compression or the wake at crossed process corners; `make
-  crossed` ran each block's shortest bench there (headroom, vcm loop, driver phase,
-  polyphase and vm_core quadrature) and found the three headroom cases in
-  `signoff/pending` (crossed_sense_device, crossed_unit_sources, crossed_stage2_pair).
-- The trim's mismatch run covers the typical corner only (30 seeds); no mismatch run at
-  ss or ff in the check.
+- No measurement of the compression, the wake or the trim at crossed process corners.
+  The check holds the headroom and the vcm loop there (`signoff/crossed.toml`: ss
+  transistors with low R and C, ff with high R and C, sf and fs, each at 1.62/1.98 V and
+  -20/85 C); `make crossed` also ran the polyphase and vm_core block benches and the
+  driver phase there, outside the check (`doc/records/crossed.md`). The vcm settling at
+  the crossed corners (14.1-36.2 ns) was run once while the reference was designed, not
+  in the check.
+- Code changes are measured on two changes (both sign bits, and a = 15 <-> 16, both
+  ways) at drv 7; other code pairs and drv changes were not run.
+- The trim's mismatch run covers the typical corner only (30 seeds). The headroom's
+  mismatch run covers ss, 1.62 V, 85 C only (12 seeds), where the stacks are tightest.
 - The model is built and compared at tt only; its beams use assumed element errors
   (2 deg, 0.25 dB RMS) for the routing and antenna feed beyond the channel.
 - The controller is simulated in Icarus with unit delays on the flow's netlist; timing is

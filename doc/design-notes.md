@@ -73,6 +73,9 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   91.6 mV or more (35.5 mV on the worst seed before). The cost: headroom at tt falls
   from 170.9 to 125.5 mV, and the cold corners lose about 10 mV, since the stand-in's
   temperature slope is steeper than the window's.
+- **Open for the drawn bias:** the sense device is 11 fingers of 0.42 um, which count one
+  device each against the bias's budget of 40 extracted MOSFETs; the bias's other mirrors
+  are several fingers each too, so the drawn bias needs fewer fingers or merged fingers.
 - **The vcm-gated stand-in alone cut the loop's phase margin to 25-38 deg at 1.98 V, and
   the sense device left saturation at ff and sf, 85 C, 1.98 V (-4.5 and -8.0 mV).**
   Cause: the triode device is a sink controlled by vcm (gm 40 uS and gds 18 uS against
@@ -370,3 +373,12 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   sets it), 20.4 min of phaser rows and 1.4 min of faults. Before the trim's step-4
   search, the typical-corner wake fault and the fault without a flow rebuild, the same
   check took 37-40 min under load.
+- **The check's cost after this round** (the switch drivers, the reworked reference, the
+  strobe, crossed-corner and mismatch-headroom rows): a clean-clone `.ci/run` took
+  24.6 min of wall time and 156 core-minutes (9107 s user, 251 s system, from
+  `/usr/bin/time`) on 8 cores, SIGNOFF PASS on all three configurations. The crossed
+  corners took 320 s of wall time beside the controller's flow, and the phaser rows
+  907 s. The CPU is within 4 core-minutes of the 160 core-minute budget, so the drawn
+  driver needs the levers of the plan's computing section (fewer extracted devices, the
+  trim's nodesets in every sweeping bench, merged fingers) before it adds devices.
+
