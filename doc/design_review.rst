@@ -1,13 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and the first schematic channel was
-reviewed again once it ran. Each finding below has its failing case, its severity, the fix
-(or the reason for none) and the test or run that covers it. Severity is *high* where a
-binding row would fail or a result could be wrong without notice, *medium* where a budget
-or a check was short, *low* where only a report was incomplete. The runs are ``signoff``
-benches and rows of ``signoff/phaser.toml`` (phaser) and ``signoff/vm_core.toml``
-(vm_core); ``make check`` runs them all, and the README gives their figures.
+The plan was reviewed before any circuit was drawn, the first schematic channel was
+reviewed again once it ran, and the specified channel and the plan for drawing the rest
+were reviewed once every row was met. Each finding below has its failing case, its
+severity, the fix (or the reason for none) and the test or run that covers it. Severity
+is *high* where a binding row would fail or a result could be wrong without notice,
+*medium* where a budget or a check was short, *low* where only a report was incomplete.
+The runs are ``signoff`` benches and rows of ``signoff/phaser.toml`` (phaser),
+``signoff/vm_core.toml`` (vm_core) and ``signoff/crossed.toml`` (crossed); ``make check``
+runs them all, and the README gives their figures.
 
 Review of the plan
 ------------------
@@ -188,3 +190,76 @@ runs.
      - low
      - The stage-2 loads are 137 ohm instead of 142 ohm, which lifts the drain without moving the gate or the tail: 60.5 mV there, for 0.07 dB of op1db at ff, 1.62 V, 85 C (-6.93 dBm).
      - Row headroom_crossed (crossed).
+
+Review of the specified channel
+-------------------------------
+
+With every row met, the landed netlists, benches and layout script were read again and
+single benches were run at single corners. The locked corners stay as they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R-7
+     - A code change stopped the DAC current. At ss, 1.62 V, 85 C, a = 16, drv 7, with vm6 and vm5 falling through the fixture's 1 kohm, each sign pair took its true gate from the pin and its complement from a minimum inverter, so the pair broke before it made: the DAC total fell to 5.0 % of its settled value, vm_core's output common mode rose to vdd, and the carrier settled 2.05 ns after the edge (1.23 ns at tt). a = 16 -> 15 kept 36 % of the current.
+     - high
+     - Both gates of every sign and code switch pair are driven from a local driver in vm_core: the complement rises straight from the pin through a 4 um pfet and falls only through a 9.5 kohm res_high_po into the first stage, and the true gate follows that stage one inverter later, so each gate rises before the other falls. The pin sees 5 um of gate. Statically every switch gate sits at a rail. The DAC total now keeps 0.980-0.988 of its settled value, and the carrier settles in 1.23-1.64 ns.
+     - Bench strobe (a flip of both sign bits and a = 15 <-> 16, both directions, codes through 1 kohm with 100 ps source edges); project rows strobe_dac_current (at least 0.8 of the settled DAC current) and strobe_settle (at most 3 ns) at every corner, 1.62/1.98 V, -20/85 C (phaser); tests/strobe_post.test.
+   * - R-8
+     - Headroom held only without mismatch: at ss, 1.62 V, 85 C the vcm regulator's output device kept 35.5 mV on one of 12 seeds, and 4 of 12 seeds fell under 50 mV, because vcm carries the regulator's mismatch (sigma about 14 mV) inside a window of about 130 mV.
+     - high
+     - The regulator's tail stand-in is an nfet in triode with its gate on vcm, in place of the res_high_po, so the tail follows the transistors and vcm is centred in its window at ss, 1.62 V, 85 C; the stand-in is l=2.8 for matching. vcm's sigma is about 10 mV. On 12 seeds the least margin is 63.2 mV, set by the driver's tail devices, and the output device keeps about 90 mV or more.
+     - Project row headroom_mismatch: headroom on 12 fixed mismatch seeds at ss, 1.62 V, 85 C (phaser).
+   * - R-9
+     - Three capacitors could not be drawn as netlisted: the driver's 5 pF tail bypass (50 um a side) and the ppf's 2 pF coupling caps (31.2 um), where the kit's Magic generator stops at 30 um and the KLayout deck refuses a plate over 40 um.
+     - medium
+     - The tail bypass is three 28.8 um units with the bottom plate on vss; each coupling cap is two 22 um units with the bottom plate on the pin, where the source's 50 ohm drives its parasitic. The schematic capacitance is unchanged within 0.2 %.
+     - p1db at ff, 1.62 V, 85 C (-6.892 dBm, -6.893 before), wake at ss, 1.62 V, 85 C (34.1 ns, as before), blk_ppf at tt (quadrature 0.236 deg), and trim, model, power and headroom at tt unchanged; every row in the check (phaser).
+
+Review of the plan for the drawn channel
+----------------------------------------
+
+Before the other three leaves are drawn, the plan for them was read against the landed
+cells, benches and layout script, and its cases were worked by hand. Parts of these
+findings belong to later work; they say "not built yet" there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P-1
+     - Supply drops between blocks move the mirrors and no simulation sees them: the 8.4 mA stage-2 tail in the driver mirrors a diode in the bias, and 60 um of met1 trunk at the current-density limit drops about 20 mV, 13-16 % of the tail.
+     - high
+     - Bias goes between blocks as current, each reference diode beside its copies. XRDAC now sits in vm_core in a site of the unit array's centre row. XRD1 and XRD2A/B move into the driver when it is drawn (not built yet); the drop budgets (5 mV reference to copies, 20 mV pins to loads) and the trunk table come with each drawn block.
+     - LVS of vm_core with XRDAC inside (vm_core); trim, headroom and power at tt gave the same figures before and after the move. The driver's and the channel's trunks: not built yet.
+   * - P-2
+     - The plan's own changes broke the benches' device look-ups: the trim and model benches found the sign switches by their gate nets, which the new switch drivers change, and the power bench and the driver's block bench named devices that a drawn block renumbers.
+     - high
+     - Every look-up goes by the nets a device joins between its channel terminals: the sign switches by tip, tin, tqp, tqn to si and sq; headroom by gate and channel nets in whichever leaf holds the device; power, strobe and blk_driver through ``benches/deck.tcl``, which expands net look-ups in a deck.
+     - tests/netlist.test (any-gate look-ups, deck look-ups, garbled and missing look-ups); trim, model, power and headroom at tt gave the same figures before and after the look-up change, the capacitor units and the driver change.
+   * - P-3
+     - The assembled channel cannot pass LVS with route estimates in its schematic, and a code-31 row cannot see I/Q asymmetry of the routes.
+     - medium
+     - Once assembled, ``cells/phaser_channel.sp`` is wiring only and the channel is listed as one cell with its layout.
+     - Not built yet (the assembled channel).
+   * - P-4
+     - The computing budget does not hold as planned: a driver drawn finger by finger gives at least 432 MOSFET instances and about 223 core-minutes before any new row, and a crossed-corner configuration that includes ``phaser.toml`` reruns every row at seven corners.
+     - high
+     - Device budgets per leaf (vm_core 180, driver 120, bias 40), mirrors at their references' finger width, and ``signoff/crossed.toml`` with its own library and only the headroom and vcm loop rows.
+     - ``signoff/crossed.toml`` in ``make check`` (320 s beside the controller's flow); vm_core extracts to 179 MOSFETs; the whole check took 24.6 min and 156 core-minutes (README). The driver's and the bias's counts: not built yet.
+   * - P-5
+     - The drawn vm_core already exceeded the current-density limit: one met1 strip 1.0 um wide carried the whole DAC current, 2.9-3.0 mA, against 2.8 mA/um.
+     - medium
+     - The vdd strip is 1.4 um of met1, 2.2 mA/um with the drivers' mean current; the drop over its first 16 um is about 4 mV (hand estimate).
+     - vm_core layout script; DRC and LVS (vm_core). Signoff does not check current density.

@@ -379,6 +379,6 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   `/usr/bin/time`) on 8 cores, SIGNOFF PASS on all three configurations. The crossed
   corners took 320 s of wall time beside the controller's flow, and the phaser rows
   907 s. The CPU is within 4 core-minutes of the 160 core-minute budget, so the drawn
-  driver needs the levers of the plan's computing section (fewer extracted devices, the
+  driver needs the levers of the architecture's section 9.5 (fewer extracted devices, the
   trim's nodesets in every sweeping bench, merged fingers) before it adds devices.
 
