@@ -82,11 +82,8 @@ proc wake::main {} {
     }
 
     # end of the last cycle outside 0.5 dB or 3 degrees of the settled carrier
-    set last_out $t_en
-    for {set k 0} {$k < $ncyc} {incr k} {
-        lassign [carrier::compare [lindex $amps $k] $ref] db dp
-        if {abs($db) > 0.5 || abs($dp) > 3.0} { set last_out [expr {($k + 1)/$fc}] }
-    }
+    set k [carrier::last_outside $amps $ref 0 [expr {$ncyc - 1}] 0.5 3.0]
+    set last_out [expr {$k < 0 ? $t_en : ($k + 1)/$fc}]
     set tw [expr {max(0.0, ($last_out - $t_en)*1e9)}]
     puts [format "t_wake_ns = %.2f" $tw]
     # settled S21 = 2 |v_out| / vs, with vs = 0.1 V peak
