@@ -15,16 +15,14 @@ XSEN vbp en nm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.
 * half a branch device
 XP0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* reference branches, 100 uA a mirror device
+* reference branches, 25 uA a 10 um finger of the master's
 * l=0.8 for output resistance: about 1% over the supply range (l=0.35 gave 6%)
 XPDAC vbn_dac vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XPD1 vbn_d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XRD1 vbn_d1 vbn_d1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* 200 uA: the stage-2 gate net is several pF
-XPD2A vbn_d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XPD2B vbn_d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XRD2A vbn_d2 vbn_d2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XRD2B vbn_d2 vbn_d2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* 150 uA into the driver's stage-1 reference, one finger of its array
+XPD1 vbn_d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.8 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* 300 uA into the driver's stage-2 reference, one finger of its tail
+XPD2A vbn_d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.8 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XPD2B vbn_d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.8 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * vcm regulator: the ppf's CM network is its dominant pole, so no compensation cap
 * 11 uA into the sense device: two copies of the master's 10 um finger in series

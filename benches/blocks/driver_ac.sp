@@ -4,17 +4,14 @@
 * are pin to pin. Prints name = number lines.
 * vm_core stand-in: 270 ohm from each of vmp/vmn to vdd - 0.40 V, 20 fF each, EMF
 * 0.5 V per side in antiphase (270 ohm and vdd - 0.40 V: the resistive load and output
-* common mode of cells/vm_core.sp). Bias stand-ins: one diode-connected reference each
-* on vbn_d1 and vbn_d2, fed 100 uA from its own source (not from vdd).
+* common mode of cells/vm_core.sp). The bias's reference currents come from their own
+* sources (not from vdd) into the driver's reference devices.
 
 
 Vdd vdd 0 {vdd}
-* reference devices (the bias block's contract), 100 uA each: vbn_d1 4 fingers of 4/0.5,
-* vbn_d2 4 fingers of 4/0.35 (as the stage-2 tail)
-XMR1 vbn_d1 vbn_d1 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-Ir1 0 vbn_d1 100u
-XMR2 vbn_d2 vbn_d2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-Ir2 0 vbn_d2 100u
+* the bias block's reference currents
+Ir1 0 vbn_d1 150u
+Ir2 0 vbn_d2 300u
 * vm_core stand-in
 Vsp sp 0 dc {vdd-0.40} ac 0.5
 Vsn sn 0 dc {vdd-0.40} ac 0.5 180

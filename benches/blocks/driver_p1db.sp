@@ -7,10 +7,9 @@
 
 
 Vdd vdd 0 {vdd}
-XMR1 vbn_d1 vbn_d1 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-Ir1 0 vbn_d1 100u
-XMR2 vbn_d2 vbn_d2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-Ir2 0 vbn_d2 100u
+* the bias block's reference currents
+Ir1 0 vbn_d1 150u
+Ir2 0 vbn_d2 300u
 Vsp sp 0 sin({vdd-0.40} 0.005 2.44e9 0 0 0)
 Vsn sn 0 sin({vdd-0.40} 0.005 2.44e9 0 0 180)
 Rsp sp vmp 270
