@@ -5,15 +5,15 @@ XINVP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2
 XINVN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * iref diode, always on
-* W/L=16 for a low Vdsat: its master copy must hold 50 uA with vbp at 0.32 V; l=2 for
+* W/L=16 for a low Vdsat: its master copy must hold 100 uA with vbp at 0.32 V; l=2 for
 * matching, as vcm moves about 8 mV for each mV of master mismatch
 XN0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
-* master branch, 50 uA
-XN1 nm iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* master branch, 100 uA: vbp's gates slew from it at wake-up
+XN1 nm iref vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 XSEN vbp en nm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* half a branch device
-XP0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* four fingers of 10 um, 25 uA each as in every copy
+XP0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * reference branches, 25 uA a 10 um finger of the master's
 * l=0.8 for output resistance: about 1% over the supply range (l=0.35 gave 6%)
