@@ -14,9 +14,9 @@ PLOTAT   := tt_temp_27.0_vdd_1.8
 FLOWDIR := $(CURDIR)/build/flow
 FLOW_CORES ?= 3
 
-.PHONY: trim test check core crossed-rows pending layout layout-png flow model-params beams crossed plots
+.PHONY: trim test check core crossed-rows pending layout extract layout-png flow model-params beams crossed plots
 
-trim: layout
+trim: extract
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0
 	@for f in $(TRIMDIR)/tt_*/results.md; do echo "== $$f"; cat "$$f"; done
 
@@ -26,7 +26,7 @@ test:
 # the layouts are built from source before any configuration is judged; the drawn core
 # and the crossed corners are judged while the controller's flow runs
 check:
-	$(MAKE) --no-print-directory -j4 --output-sync=target test core crossed-rows flow
+	$(MAKE) --no-print-directory -j4 --output-sync=target test core crossed-rows flow extract
 	$(SIGNOFF) run $(CONFIG)
 	@echo "---- signoff/pending: open items ----"
 	@cat signoff/pending
@@ -34,7 +34,7 @@ check:
 core: layout
 	$(SIGNOFF) run $(CORE)
 
-crossed-rows: layout
+crossed-rows: extract
 	$(SIGNOFF) run $(CROSSED) -j 3
 
 pending:
@@ -42,6 +42,13 @@ pending:
 
 layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/vm_core.tcl
+
+# The channel's configurations simulate each drawn leaf from its extracted netlist with
+# every device's parallel fingers merged into one (build/merged), at a third of the cost
+# of one MOSFET a finger; the block configurations keep the tool's own netlist.
+extract: layout
+	$(SIGNOFF) extract $(CORE) vm_core
+	$(TCLSH) layout/merge_fingers.tcl build/extracted/vm_core.spice build/merged/vm_core.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds/vm_core.gds doc/vm_core_layout.png
@@ -54,7 +61,7 @@ flow:
 	    WORK_HOME=$(FLOWDIR) NUM_CORES=$(FLOW_CORES)
 
 # the model's parameters and trim table at tt, for the controller bench and make beams
-model-params: layout
+model-params: extract
 	rm -rf build/signoff/phaser.sim.model
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	test -s $(MODELDIR)/params.txt -a -s $(MODELDIR)/table.txt
@@ -67,7 +74,7 @@ beams:
 
 # each block's shortest bench at the crossed corners, outside the check; misses are
 # recorded, not stopped on
-crossed: layout
+crossed: extract
 	rm -rf build/crossed
 	mkdir -p build/crossed
 	$(SIGNOFF) sim $(CROSSED_RECORD) blk_ppf --at temp=-20,85 \
@@ -82,6 +89,6 @@ crossed: layout
 
 # the datasheet's plots: trim, compression and wake at tt, 1.8 V, 27 C with the extracted
 # core, the beam from the model's parameters at tt, and the layout
-plots: layout-png
+plots: layout-png extract
 	$(SIGNOFF) sim $(CONFIG) trim p1db wake --corner tt --samples 0 --at vdd=1.8 --at temp=27 --out build/plots/run
 	$(TCLSH) tcl/plots.tcl $(PLOTRUN)/trim/$(PLOTAT) $(PLOTRUN)/p1db/$(PLOTAT) $(PLOTRUN)/wake/$(PLOTAT) doc/plots
