@@ -265,6 +265,10 @@ Ven en 0 1.8
 Vsp sp 0 dc 0 ac 0.5
 Vsn sn 0 dc 0 ac 0.5 180
 .options keepopinfo
+* Newton stops once its last step is under reltol and vntol. At the defaults the point it
+* stops at depends on where it started: up to 0.005 dB on a mismatch seed here.
+* reltol=1e-7 no longer converges without gmin stepping.
+.options reltol=1e-6 vntol=1e-7
 "
     # ngspice reads .spiceinit from its working directory
     set f [open [file join $dir .spiceinit] w]
@@ -275,7 +279,8 @@ Vsn sn 0 dc 0 ac 0.5 180
     # Each measurement solves its operating point from scratch, and the vcm regulator
     # makes Newton fail from zero (gmin stepping, about 270 iterations). Nodesets at the
     # build condition's values on the nets that no code moves bring that to about 30;
-    # they are released before the point converges, so results do not depend on them.
+    # they are released before the point converges, so results depend on them only
+    # within Newton's tolerances.
     set f [open $deck w]
     puts $f "$text.end"
     close $f
