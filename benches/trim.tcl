@@ -7,9 +7,6 @@ set sign_switches {
     iq {{tqp sq} {tqn sq}}
 }
 
-# nets that no code moves: the bias, the polyphase and the block interfaces
-set fixed_nets {^(xchan\.(xbias|xppf)\.[a-z0-9_.]+|xchan\.(vcm|vbn_dac|vbn_d1|vbn_d2|ip|in|qp|qn|vmp|vmn)|xchan\.xdrv\.(s1p|s1n|t2|vci)|rf_inp|rf_inn|rf_outp|rf_outn)$}
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl trim.tcl]
 source [file join $root tcl netlist.tcl]
@@ -18,9 +15,9 @@ set build_temp 27.0
 set build_vdd 1.8
 
 proc fail {msg} {
-    global sim
+    global sim_chan
     puts stderr "trim: ERROR: $msg"
-    if {[info exists sim(chan)]} { catch {stop_sim} }
+    foreach name [array names sim_chan] { catch {stop_sim $name} }
     exit 1
 }
 
@@ -33,67 +30,168 @@ proc getenv {name {empty_ok 0}} {
     return $env($name)
 }
 
-# ---- ngspice in pipe mode --------------------------------------------------------
+# ---- ngspice in pipe mode, one process per nodeset group ------------------------------
 
-proc start_sim {deck} {
-    global sim
-    set sim(logpath) [file join [file dirname $deck] ngspice.log]
-    set sim(first) {}
-    set sim(last) {}
-    set sim(chan) [open "|ngspice -p [list $deck] 2>@1" r+]
-    fconfigure $sim(chan) -buffering line
-    set sim(n) 0
-    set sim(count) 0
+proc start_sim {name deck} {
+    global sim sim_chan sim_deck sim_first sim_last sim_iters
+    incr sim(started)
+    set sim_chan($name) [open "|ngspice -p [list $deck] 2>@1" r+]
+    fconfigure $sim_chan($name) -buffering line
+    set sim_deck($name) $deck
+    set sim_first($name) {}
+    set sim_last($name) {}
+    set sim_iters($name) 0
 }
 
-# Send commands, read the answer up to an echoed sentinel. Returns the lines; fails on
-# an ngspice error or an end of its output. ngspice.log keeps the start-up and the
-# last exchange only (a whole run's log is megabytes).
-proc sim {cmds} {
-    global sim
+# Send commands to one process, read the answer up to an echoed sentinel. Returns the
+# lines; fails on an ngspice error or an end of its output. ngspice.log keeps each
+# process's start-up and last exchange only (a whole run's log is megabytes).
+proc sim {name cmds} {
+    global sim sim_chan sim_first sim_last
+    set chan $sim_chan($name)
     set tag "@@END [incr sim(n)]@@"
-    set sim(last) {}
+    set sim_last($name) {}
     foreach c $cmds {
-        puts $sim(chan) $c
-        lappend sim(last) "> $c"
+        puts $chan $c
+        lappend sim_last($name) "> $c"
     }
-    puts $sim(chan) "echo $tag"
-    flush $sim(chan)
+    puts $chan "echo $tag"
+    flush $chan
     set out {}
     while {1} {
-        if {[gets $sim(chan) line] < 0} {
-            fail "ngspice ended before answering (see ngspice.log)"
+        if {[gets $chan line] < 0} {
+            fail "ngspice ($name) ended before answering (see ngspice.log)"
         }
-        lappend sim(last) $line
+        lappend sim_last($name) $line
         if {[string trim $line] eq $tag} { break }
         # the prompt echoes each command; only its answer is checked
         if {[regexp {^ngspice [0-9]+ ->} $line]} { continue }
         if {[regexp -nocase {error|abort|too small|singular|not available|no such|could not|cannot|can't} $line]} {
-            fail "ngspice: [string trim $line] (see ngspice.log)"
+            fail "ngspice ($name): [string trim $line] (see ngspice.log)"
         }
         lappend out $line
     }
-    if {$sim(n) == 1} { set sim(first) $sim(last) }
+    if {![llength $sim_first($name)]} { set sim_first($name) $sim_last($name) }
     return $out
 }
 
-proc stop_sim {} {
-    global sim
+# Newton iterations since the process's last count, from the lines of `rusage totiter`.
+proc newton {name lines} {
+    global sim_iters
+    set n ""
+    foreach line $lines { regexp {^Total iterations = ([0-9]+)\s*$} $line -> n }
+    if {$n eq ""} { fail "ngspice ($name): no iteration count" }
+    set d [expr {$n - $sim_iters($name)}]
+    set sim_iters($name) $n
+    return $d
+}
+
+proc stop_sim {name} {
+    global sim sim_chan sim_deck sim_first sim_last
     catch {
-        puts $sim(chan) "rusage all"
-        puts $sim(chan) quit
-        flush $sim(chan)
-        while {[gets $sim(chan) line] >= 0} { lappend sim(last) $line }
+        puts $sim_chan($name) "rusage all"
+        puts $sim_chan($name) quit
+        flush $sim_chan($name)
+        while {[gets $sim_chan($name) line] >= 0} { lappend sim_last($name) $line }
     }
-    catch {close $sim(chan)}
-    unset sim(chan)
+    catch {close $sim_chan($name)}
+    unset sim_chan($name)
     catch {
-        set f [open $sim(logpath) w]
-        puts $f [join $sim(first) \n]
+        set f [open $sim(logpath) a]
+        puts $f "==== $name: [file tail $sim_deck($name)]"
+        puts $f [join $sim_first($name) \n]
         puts $f "... (exchanges between start-up and the last one are not kept)"
-        puts $f [join $sim(last) \n]
+        puts $f [join $sim_last($name) \n]
         close $f
     }
+}
+
+# ---- nodeset groups -------------------------------------------------------------------
+
+# A condition is a dict: temp, vdd, hi (logic high) and name (build or apply). Processes
+# of the current condition by group; those of the previous condition are kept until the
+# first group of the new one is solved.
+set groups [dict create]
+set retired {}
+
+# The commands that set a condition in a process; the deck's own .temp 27 and en at
+# 1.8 V are the build condition's.
+proc condition_cmds {cond} {
+    set cmds {}
+    if {[dict get $cond name] ne "build"} { lappend cmds "option temp=[dict get $cond temp]" }
+    lappend cmds "alter vdd dc=[dict get $cond vdd]"
+    if {[dict get $cond name] ne "build"} { lappend cmds "alter ven dc=[dict get $cond vdd]" }
+    return $cmds
+}
+
+# Change the running processes' condition. Their nodesets stay good when the supply and
+# temperature do not change; otherwise new groups are solved at the new condition.
+proc use_condition {cond} {
+    global condition groups retired
+    if {[info exists condition] && [dict get $cond temp] == [dict get $condition temp]
+            && [dict get $cond vdd] == [dict get $condition vdd]} {
+        dict for {g name} $groups { sim $name [condition_cmds $cond] }
+    } else {
+        set retired [concat $retired [dict values $groups]]
+        set groups [dict create]
+    }
+    set condition $cond
+}
+
+proc code_cmds {code drv hi} {
+    set cmds {}
+    foreach b {6 5 4 3 2 1 0} {
+        lappend cmds "alter vvm$b dc=[expr {(($code >> $b) & 1) ? $hi : 0}]"
+    }
+    foreach b {2 1 0} {
+        lappend cmds "alter vdrv$b dc=[expr {(($drv >> $b) & 1) ? $hi : 0}]"
+    }
+    return $cmds
+}
+
+# The process of a group at the current condition, started on first use. Its nodesets
+# are the group's representative operating point, solved in a running process of this
+# condition, else in one of the previous condition brought to this one, else in a process
+# without nodesets.
+proc process_for {group} {
+    global condition groups retired dir deck_text saves solves
+    if {[dict exists $groups $group]} { return [dict get $groups $group] }
+    lassign [trim::nodeset_rep $group] code drv
+    set solver ""
+    if {[dict size $groups]} {
+        set solver [dict get $groups [lindex [lsort [dict keys $groups]] 0]]
+    } elseif {[llength $retired]} {
+        set solver [lindex $retired 0]
+        sim $solver [condition_cmds $condition]
+    }
+    set bare ""
+    if {$solver eq ""} {
+        set bare "bare [dict get $condition name]"
+        set solver $bare
+        start_sim $solver [file join $dir trim.sp]
+        sim $solver [concat [list "set num_threads=1" "set numdgt=10" "set noaskquit"] [condition_cmds $condition]]
+    }
+    # every node is printed once the saves are deleted; a measuring solver gets them back
+    set lines [sim $solver [concat [list "delete all"] [code_cmds $code $drv [dict get $condition hi]] \
+        [list op "print all" "rusage totiter" "save [join $saves]"]]]
+    lappend solves [newton $solver $lines]
+    set nodesets [trim::nodeset_lines $lines [dict get $condition vdd]]
+    if {[llength $nodesets] < 20} {
+        fail "only [llength $nodesets] nodesets from the operating point of $group at [dict get $condition name]"
+    }
+    if {$bare ne ""} { stop_sim $bare }
+    foreach name $retired { stop_sim $name }
+    set retired {}
+    set name "[dict get $condition name] $group"
+    set deck [file join $dir "trim_[dict get $condition name]_$group.sp"]
+    set f [open $deck w]
+    puts $f "$deck_text[join $nodesets \n]\n.end"
+    close $f
+    start_sim $name $deck
+    sim $name [concat [list "set num_threads=1" "set numdgt=10" "set noaskquit" "save [join $saves]"] \
+        [condition_cmds $condition]]
+    dict set groups $group $name
+    return $name
 }
 
 # ngspice expressions for the two side currents, from the vm_core of the netlist.
@@ -119,15 +217,12 @@ proc side_probes {netlist} {
 }
 
 # One measurement: code, drv at logic high $hi; the sequence source carries seq.
+# Measured in its nodeset group's process; its Newton iterations are added to iters.
 proc measure_one {seq code drv hi} {
-    global probes sim
-    set cmds [list "alter vseq dc=$seq"]
-    foreach b {6 5 4 3 2 1 0} {
-        lappend cmds "alter vvm$b dc=[expr {(($code >> $b) & 1) ? $hi : 0}]"
-    }
-    foreach b {2 1 0} {
-        lappend cmds "alter vdrv$b dc=[expr {(($drv >> $b) & 1) ? $hi : 0}]"
-    }
+    global probes sim iters
+    if {[catch {trim::nodeset_group $code} group]} { fail $group }
+    set name [process_for $group]
+    set cmds [concat [list "alter vseq dc=$seq"] [code_cmds $code $drv $hi]]
     lappend cmds "destroy all" "ac lin 3 2.40e9 2.48e9" \
         "let rb_s = 2*(v(rf_outp)-v(rf_outn))"
     foreach k {0 1 2} {
@@ -135,12 +230,14 @@ proc measure_one {seq code drv hi} {
     }
     lappend cmds "print rb_r0 rb_i0 rb_r1 rb_i1 rb_r2 rb_i2" "setplot op1" \
         "let rb_ii = [dict get $probes ii]" "let rb_iq = [dict get $probes iq]" \
-        "print v(seq) v(tmp) v(vdd) rb_ii rb_iq"
+        "print v(seq) v(tmp) v(vdd) rb_ii rb_iq" "rusage totiter"
     set got [dict create]
-    foreach line [sim $cmds] {
+    set lines [sim $name $cmds]
+    foreach line $lines {
         if {[regexp {^(\S+) = (\S+)\s*$} $line -> k v]} { dict set got $k $v }
     }
     incr sim(count)
+    lappend iters [newton $name $lines]
     set rec [dict create seq $seq code $code drv $drv]
     foreach {k name} {rseq v(seq) temp v(tmp) vdd v(vdd) ii rb_ii iq rb_iq} {
         if {![dict exists $got $name]} { fail "measurement seq $seq (code $code drv $drv): no $name" }
@@ -164,7 +261,12 @@ proc measure_one {seq code drv hi} {
 # Measure a batch of {code drv} pairs at a condition and check it.
 # cond: temp vdd hi; itot: expected DAC total, or "" to take the batch median.
 proc batch {step pairs cond itot} {
-    global seqno records_file
+    global seqno records_file condition iters
+    if {[dict get $cond temp] != [dict get $condition temp] || [dict get $cond vdd] != [dict get $condition vdd]
+            || [dict get $cond hi] != [dict get $condition hi]} {
+        fail "step $step: asked at [dict get $cond vdd] V, [dict get $cond temp] C; the processes run at [dict get $condition vdd] V, [dict get $condition temp] C"
+    }
+    set n0 [llength $iters]
     set reqs {}
     set recs {}
     foreach p $pairs {
@@ -192,7 +294,13 @@ proc batch {step pairs cond itot} {
             vdd [dict get $cond vdd] itot $itot]} checked]} {
         fail "step $step: $checked"
     }
-    puts "trim: step $step: [llength $checked] records at [dict get $cond vdd] V, [dict get $cond temp] C, read-backs checked"
+    set its [lrange $iters $n0 end]
+    set newton ""
+    if {[llength $its]} {
+        set newton "; [format %.1f [expr {[tcl::mathop::+ {*}$its] / double([llength $its])}]] Newton iterations a point\
+            (least [tcl::mathfunc::min {*}$its], most [tcl::mathfunc::max {*}$its])"
+    }
+    puts "trim: step $step: [llength $checked] records at [dict get $cond vdd] V, [dict get $cond temp] C, read-backs checked$newton"
     return [list $checked $itot]
 }
 
@@ -224,7 +332,8 @@ proc plain_number {s what} {
 # ---- main --------------------------------------------------------------------------
 
 proc main {} {
-    global root build_temp build_vdd seqno records_file sim probes fixed_nets step4_round
+    global root build_temp build_vdd seqno records_file sim probes step4_round dir deck_text saves iters solves
+    global sim_chan
     set header [file normalize [getenv SIGNOFF_HEADER]]
     set netlist [file normalize [getenv SIGNOFF_NETLIST]]
     set dir [file normalize [getenv SIGNOFF_DIR]]
@@ -250,8 +359,7 @@ proc main {} {
     set probes [side_probes $netlist]
 
     set t0 [clock milliseconds]
-    set deck [file join $dir trim.sp]
-    set text "* guidebeam_phaser trim bench (written by benches/trim.tcl)
+    set deck_text "* guidebeam_phaser trim bench (written by benches/trim.tcl)
 .include $header
 * build condition: 27 C here, and vdd is altered to 1.8 V before the first measurement;
 * the header's .temp and vdd are the apply condition
@@ -266,8 +374,9 @@ Vsp sp 0 dc 0 ac 0.5
 Vsn sn 0 dc 0 ac 0.5 180
 .options keepopinfo
 * Newton stops once its last step is under reltol and vntol. At the defaults the point it
-* stops at depends on where it started: up to 0.005 dB on a mismatch seed here.
-* reltol=1e-7 no longer converges without gmin stepping.
+* stops at depends on where it started: up to 0.005 dB on a mismatch seed here, and
+* 0.1 deg and 0.02 dB from a near nodeset, which stops a step early. reltol=1e-7 no
+* longer converges without gmin stepping.
 .options reltol=1e-6 vntol=1e-7
 "
     # ngspice reads .spiceinit from its working directory
@@ -277,39 +386,32 @@ Vsn sn 0 dc 0 ac 0.5 180
     cd $dir
 
     # Each measurement solves its operating point from scratch, and the vcm regulator
-    # makes Newton fail from zero (gmin stepping, about 270 iterations). Nodesets at the
-    # build condition's values on the nets that no code moves bring that to about 30;
-    # they are released before the point converges, so results depend on them only
-    # within Newton's tolerances.
-    set f [open $deck w]
-    puts $f "$text.end"
+    # makes Newton fail from zero (gmin stepping, about 400 iterations). Nodesets on
+    # every node at its nodeset group's representative point, at the condition being
+    # measured, bring that to 10-30; they are released before the point converges, so
+    # results depend on them only within Newton's tolerances, which the deck tightens.
+    # trim.sp, without nodesets, solves the first group's point; trim_COND_GROUP.sp are
+    # the groups' decks.
+    set f [open [file join $dir trim.sp] w]
+    puts $f "$deck_text.end"
     close $f
-    start_sim $deck
-    set nodesets {}
-    foreach line [sim [list "alter vdd dc=$build_vdd" op "print all"]] {
-        if {[regexp {^(\S+) = (\S+)\s*$} $line -> name value] && [regexp $fixed_nets $name]
-                && ![catch {trim::real $value $name} v]} {
-            lappend nodesets ".nodeset v($name)=$v"
-        }
-    }
-    stop_sim
-    if {[llength $nodesets] < 20} { fail "only [llength $nodesets] nodesets from the first operating point" }
-    set f [open $deck w]
-    puts $f "$text[join $nodesets \n]\n.end"
-    close $f
-
-    set records_file [open [file join $dir records.txt] w]
-    puts $records_file "# step seq code drv rseq temp vdd ii iq g240 p240 g244 p244 g248 p248 (dB, deg)"
-    set seqno 0
-    start_sim $deck
+    set sim(logpath) [file join $dir ngspice.log]
+    close [open $sim(logpath) w]
+    set sim(n) 0
+    set sim(count) 0
+    set sim(started) 0
+    set iters {}
+    set solves {}
     set saves {v(rf_outp) v(rf_outn) v(seq) v(tmp) v(vdd)}
     dict for {k e} $probes {
         foreach v [regexp -all -inline {@[A-Za-z0-9_.]+\[[A-Za-z0-9_]+\]} $e] { lappend saves $v }
     }
-    sim [list "set num_threads=1" "set numdgt=10" "set noaskquit" "save [join $saves]" \
-        "alter vdd dc=$build_vdd"]
 
-    set build [dict create temp $build_temp vdd $build_vdd hi $build_vdd]
+    set records_file [open [file join $dir records.txt] w]
+    puts $records_file "# step seq code drv rseq temp vdd ii iq g240 p240 g244 p244 g248 p248 (dB, deg)"
+    set seqno 0
+    set build [dict create temp $build_temp vdd $build_vdd hi $build_vdd name build]
+    use_condition $build
     # step 2: 128 codes at drv 4, code 31 at drv 0..7; predict; 128 codes again
     set pairs {}
     for {set c 0} {$c < 128} {incr c} { lappend pairs [list $c 4] }
@@ -343,12 +445,12 @@ Vsn sn 0 dc 0 ac 0.5 180
     puts "trim: canary: the table reproduces step 4 at 1.8 V, 27 C"
     set fig_build [trim::figures $table $recc]
     # apply unchanged at the run's supply and temperature
-    sim [list "option temp=$temp" "alter vdd dc=$vdd" "alter ven dc=$vdd"]
-    set apply [dict create temp $temp vdd $vdd hi $vdd]
+    set apply [dict create temp $temp vdd $vdd hi $vdd name apply]
+    use_condition $apply
     lassign [batch 6a [table_pairs $table] $apply ""] reca itot_apply
     set umap [trim::untrimmed_map]
     set recu [lindex [batch 6u [table_pairs $umap] $apply $itot_apply] 0]
-    stop_sim
+    foreach name [lsort [array names sim_chan]] { stop_sim $name }
     close $records_file
     set fig [trim::figures $table $reca]
     set figu [trim::figures $umap $recu]
@@ -391,6 +493,9 @@ Vsn sn 0 dc 0 ac 0.5 180
     close $f
 
     puts "trim: $sim(count) ac runs ($runs4 in step 4) in [format %.1f $secs] s; table $tpath"
+    puts [format "trim: %d ngspice processes; %.1f Newton iterations a measured point (%d in all), %d in %d nodeset groups' points" \
+        $sim(started) [expr {[tcl::mathop::+ {*}$iters] / double([llength $iters])}] [tcl::mathop::+ {*}$iters] \
+        [tcl::mathop::+ {*}$solves] [llength $solves]]
     puts [format "phase_rms_deg = %.4f" [dict get $fig phase_rms]]
     puts [format "gain_rms_db = %.4f" [dict get $fig gain_rms]]
     puts [format "s21_db = %.4f" [dict get $fig s21]]

@@ -644,3 +644,36 @@ proc trim::figures {table records} {
     }
     return $res
 }
+
+# Nodeset groups. Each measurement's operating point starts from nodesets taken at a
+# representative code of its sign quadrant vm[6:5]: each sign pair's tail whose switch is
+# off carries no current and settles slowly unless a nodeset starts it near its value.
+
+# The group of a code: q0..q3, its vm[6:5].
+proc trim::nodeset_group {code} {
+    if {![is_decimal $code] || $code > 127} { error "nodeset group: code '$code' out of range" }
+    return "q[expr {$code >> 5}]"
+}
+
+# The code and drv at which a group's nodesets are taken: a = 15 in its quadrant, drv 4.
+# Returns {code drv}.
+proc trim::nodeset_rep {group} {
+    if {![regexp {^q([0-3])$} $group -> q]} { error "nodeset group '$group' is not q0..q3" }
+    return [list [expr {($q << 5) | 15}] 4]
+}
+
+# .nodeset lines from the `print all` lines of an operating point. Left out: names with
+# a # (branch currents and device-internal nodes), the read-back sources seq and tmp,
+# and nets within 10 mV of 0 or vdd: the supply, grounds and the logic nets, which the
+# code moves between rails and which settle in a few iterations without a nodeset.
+proc trim::nodeset_lines {lines vdd} {
+    set out {}
+    foreach line $lines {
+        if {![regexp {^(\S+) = (\S+)\s*$} $line -> name value]} continue
+        if {[string first # $name] >= 0 || $name in {seq tmp}} continue
+        if {[catch {real $value $name} v]} continue
+        if {abs($v) <= 0.01 || abs($v - $vdd) <= 0.01} continue
+        lappend out ".nodeset v($name)=$v"
+    }
+    return $out
+}

@@ -554,4 +554,28 @@ test figures-1 {figures: a constant phase offset and wrap do not count; gain err
         [format %.6f [dict get $f gain_rms]] [format %.6f [dict get $f s21]] [format %.4f [dict get $f 244 mean]]
 } -result {0.000000 0.250000 0.500000 -1.000000 -0.7500}
 
+# ---- nodeset groups ----------------------------------------------------------------
+
+test nodeset-1 {nodeset groups are the sign quadrants; each is taken at a = 15, drv 4} -body {
+    list [lmap c {0 31 32 63 64 95 96 127} { trim::nodeset_group $c }] \
+        [lmap g {q0 q1 q2 q3} { trim::nodeset_rep $g }]
+} -result {{q0 q0 q1 q1 q2 q2 q3 q3} {{15 4} {47 4} {79 4} {111 4}}}
+
+test nodeset-2 {a code out of range, 031 or a group not q0..q3 fails} -body {
+    lmap x {{nodeset_group 128} {nodeset_group 031} {nodeset_group x} {nodeset_rep q4} {nodeset_rep q0d7}} {
+        lassign $x p arg
+        list [catch {trim::$p $arg} msg] $msg
+    }
+} -result {{1 {nodeset group: code '128' out of range}} {1 {nodeset group: code '031' out of range}} {1 {nodeset group: code 'x' out of range}} {1 {nodeset group 'q4' is not q0..q3}} {1 {nodeset group 'q0d7' is not q0..q3}}}
+
+test nodeset-3 {nodesets: node voltages off the rails only, at the condition's vdd} -body {
+    set lines {
+        "xchan.vcm = 8.1000000000e-01" "vdd = 1.6200000000e+00" "xchan.xvm.vm0t = 1.6199990000e+00"
+        "xchan.xvm.vm0b = 2.0000000000e-06" "vvm0#branch = -1.0000000000e-09" "m.xchan.x1.m1#body = 3.0000000000e-01"
+        "seq = 5.0000000000e+00" "tmp = 2.7000000000e+01" "xchan.xvm.si = nan" "Total iterations = 12"
+        "xchan.xdrv.td = 1.7900000000e+00" "ngspice 12 -> print all"
+    }
+    trim::nodeset_lines $lines 1.62
+} -result {{.nodeset v(xchan.vcm)=0.81} {.nodeset v(xchan.xdrv.td)=1.79}}
+
 cleanupTests
