@@ -152,16 +152,40 @@ Cload rf_outp rf_outn 200f
 "
 }
 
-proc write_deck {path kind header netlist requests hi probes} {
-    set text "* guidebeam_phaser model bench: $kind (written by benches/model.tcl)
+# Newton stops once its last step is under reltol and vntol; from a near nodeset that
+# comes a step early, so the tolerances are the trim bench's.
+proc deck_head {kind header netlist nodesets} {
+    return "* guidebeam_phaser model bench: $kind (written by benches/model.tcl)
 .include $header
 .include $netlist
 [deck_circuit $kind]
 .options keepopinfo
+.options reltol=1e-6 vntol=1e-7
+[join $nodesets \n]
 .control
 set num_threads=1
 set numdgt=10
 "
+}
+
+# A deck that prints every node of the circuit at code 15, drv 4: the nodesets of the
+# decks that sweep it.
+proc write_op_deck {path kind header netlist hi} {
+    set text [deck_head $kind $header $netlist {}]
+    foreach b {6 5 4 3 2 1 0} {
+        append text "alter vvm$b dc=[expr {((15 >> $b) & 1) ? $hi : 0}]\n"
+    }
+    foreach b {2 1 0} {
+        append text "alter vdrv$b dc=[expr {((4 >> $b) & 1) ? $hi : 0}]\n"
+    }
+    append text "op\nprint all\n.endc\n.end\n"
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+proc write_deck {path kind header netlist requests hi probes nodesets} {
+    set text [deck_head $kind $header $netlist $nodesets]
     set saves {v(seq) v(tmp) v(vdd) v(vmp) v(vmn) v(rf_outp) v(rf_outn)}
     if {$kind eq "ppf"} { lappend saves v(xchan.ip) v(xchan.in) v(xchan.qp) v(xchan.qn) }
     foreach b {6 5 4 3 2 1 0} { lappend saves v(pvm$b) }
@@ -290,6 +314,31 @@ proc main {} {
     }
     set req(driver) {}
     for {set d 0} {$d < 8} {incr d} { lappend req(driver) [list [incr seq] 31 $d] }
+    # Each measurement solves its operating point from scratch: from zero that is gmin
+    # stepping, about 360 iterations. Nodesets at code 15, drv 4 of the circuit bring it
+    # to 10-30 (more in another sign quadrant). The pairs and driver decks share one DC
+    # circuit: their drives differ in AC only.
+    foreach kind {ppf pairs_i} {
+        set path [file join $blockdir op_$kind.sp]
+        write_op_deck $path $kind $header $netlist $vdd
+        lappend waiting [list op_$kind [list ngspice -b $path] 2000 [file join $blockdir op_$kind.err]]
+    }
+    start_next
+    foreach kind {ppf pairs_i} {
+        set status [wait_for op_$kind]
+        set log [open [file join $blockdir op_$kind.log] w]
+        puts $log [join $out(op_$kind) \n]
+        close $log
+        if {$status ne "0"} { fail "op_$kind: ngspice failed: $status (see blocks/op_$kind.log)" }
+        set bad [model::sim_errors [concat $out(op_$kind) [errors_of op_$kind]]]
+        if {[llength $bad]} { fail "op_$kind: ngspice: [lindex $bad 0] (see blocks/op_$kind.log)" }
+        set nodesets($kind) [trim::nodeset_lines $out(op_$kind) $vdd]
+        if {[llength $nodesets($kind)] < 20} {
+            fail "op_$kind: only [llength $nodesets($kind)] nodesets (see blocks/op_$kind.log)"
+        }
+    }
+    set nodesets(pairs_q) $nodesets(pairs_i)
+    set nodesets(driver) $nodesets(pairs_i)
     set values(ppf) {hir0 hii0 hqr0 hqi0 hir1 hii1 hqr1 hqi1 hir2 hii2 hqr2 hqi2}
     set values(pairs_i) {gr0 gi0 gr1 gi1 gr2 gi2}
     set values(pairs_q) $values(pairs_i)
@@ -297,7 +346,7 @@ proc main {} {
     foreach kind {pairs_i pairs_q ppf driver} {
         set path [file join $blockdir $kind.sp]
         set probes [pair_probes $netlist [expr {$kind eq "ppf" ? "xchan.xvm" : "xvm"}]]
-        write_deck $path $kind $header $netlist $req($kind) $vdd $probes
+        write_deck $path $kind $header $netlist $req($kind) $vdd $probes $nodesets($kind)
         lappend waiting [list $kind [list ngspice -b $path] [expr {$max_lines_per_run * [llength $req($kind)] + 200}] \
             [file join $blockdir $kind.err]]
     }
