@@ -382,3 +382,42 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   driver needs the levers of the architecture's section 9.5 (fewer extracted devices, the
   trim's nodesets in every sweeping bench, merged fingers) before it adds devices.
 
+- **The trim took 72 of the check's 168 core-minutes; each of its operating points took
+  about 35 Newton iterations at 1.8 V, 27 C, and 330-460 at ss, -20 C, 1.62 V.** Counted
+  with ngspice's `rusage totiter` after each point. Cause: each `ac` solves its
+  operating point from scratch, and the nodesets on the 41 nets that no code moves came
+  from one point at 1.8 V, 27 C, so at a far apply condition Newton failed and went to
+  gmin stepping. Fix: one ngspice process per sign quadrant (vm[6:5]), its deck with
+  nodesets on every node off the rails at its quadrant's a = 15, drv 4 solution, solved
+  again at the apply condition when that differs; one process computes at a time. A
+  point now takes 9-15 iterations, and about 30 at drv 7 and at a = 0 or 31, where a
+  node that carries no current (the driver's dump node, an idle side's tail) starts from
+  the representative's value. A drv-7 group per quadrant brought those to about 12, but
+  its four more processes (about 1.1 s and 200 MB each) cost what they saved at tt, and
+  four more start where the apply condition differs, so it was left out. Iterations in
+  the measured points and CPU (user + sys) under `/usr/bin/time -v`, before and after:
+  `signoff sim signoff/phaser.toml trim --corner tt --samples 0 --at vdd=1.8 --at
+  temp=27`, 18446 (34.6 a point) and 53-65 s, 11412 (21.4) and 39-42 s (two runs each,
+  alternated); `--corner ss ... --at vdd=1.62 --at temp=-20`, 62760 (114) and 115 s,
+  9314 (16.9) and 50 s; `--corner ff ... --at vdd=1.98 --at temp=85`, 18061 (32.1) and
+  83 s, 9909 (17.6) and 58 s (three runs side by side). The groups' own points, the
+  first from zero included, add 569-1008 iterations. A trim run now starts five ngspice
+  processes (nine where the apply condition differs), at most four of them at once,
+  about 200 MB each. The model bench's block decks had no nodesets (365 iterations a
+  point); with nodesets at code 15, drv 4 of each of their two DC circuits they take
+  14-31, and `signoff sim signoff/phaser.toml model --corner tt` takes 65 s of CPU
+  instead of 112 s, its child trim included.
+- **Nodesets near the solution moved the trim's records by up to 0.1 deg and 0.02 dB and
+  changed its table at tt.** Cause: Newton stops once its last step is under reltol
+  (1e-3) and vntol (1 uV), and from a near start that comes a step early. The old
+  start-up nodesets had the same fault, smaller: 1e-4 deg at tt, but 0.005 dB on
+  mismatch seed 2 (the stage-2 tail left 0.14 mV off), which moved the predicted driver
+  code of 1-4 codes and so the table on both seeds run. Fix: reltol 1e-6 and vntol 1e-7
+  in the trim's and the model's decks (reltol 1e-7 needs gmin stepping), about one more
+  iteration a point. Every start then gives the same tables and signoff figures: against
+  the old nodesets at these tolerances, at tt, ss, ff and both seeds, records agree
+  within 1.4e-4 deg and 1.5e-5 dB, and at most 2 of results.md's 72 lines of
+  three-decimal figures differ, in the last digit. Against the old tolerances, the
+  tables at tt, ss and ff are unchanged, s21_db reads 12.4833 at ss (12.4832) and 6.6673
+  at ff (6.6672), and each seed's table changed (seed 1: gain_rms_db 0.0505, was
+  0.0480).
