@@ -236,6 +236,34 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   the stage-1 common mode about 29 mV for 15 ohm that the stage-2 tail's 64-77 mV at ss,
   1.62 V, 85 C cannot give up, and a narrower pair, about 0.35 dB of op1db.
 
+- **The driver drawn finger by finger would extract to about 660 MOSFETs** against its
+  budget of 120: the array in 4 um units was 164 fingers and its base 122, the stage-2
+  tail 360 fingers of 4 um, the pairs 14 and 16 fingers. Cause: Magic extracts every
+  finger as its own device, and a mirror's copies must keep their reference's finger
+  width, since the kit's nfet models are binned by finger width. Fix: every mirror in one
+  wide finger width with its reference beside it in the driver (P-1). The stage-1 array is
+  24/0.5 fingers at 150 uA (base 20, legs 1, 2 and 4, XRD1 one finger), the stage-2 tail
+  30 fingers of 48/0.35 with XRD2 one finger at 300 uA, and the bias feeds 150 and
+  300 uA (was 100 and 200 uA into 4 um references). The count is 119 as drawn.
+- **Wide-finger pairs lost about 1 dB of driver gain.** With the pairs in 7 um (stage 1,
+  8 fingers) and 8 um (stage 2, 10 fingers) fingers the block gain at drv 7 fell from
+  6.80 to 5.88 dB at tt (`signoff sim signoff/phaser.toml blk_driver --corner tt`),
+  stage 2 alone from -0.34 to -0.75 dB, and op1db at ff, 1.62 V, 85 C from -6.93 to
+  -7.08 dBm. Cause: the fingers left the 3-5 um and 5-7 um bins for the wide bin, where
+  gm at 2 mA is 4-6 % lower (16.5 mS against 17.2-17.6 mS for 56 um at l=0.15, a DC
+  sweep at tt). Fix: stage 2 at 87.6 um in twelve 7.3 um fingers (about 65 ohm of gate),
+  stage 1 at 58 um in eight 7.25 um fingers (about 100 ohm): block gain 6.24 dB at drv 7,
+  op1db -6.95 dBm there, and the stage-2 pair keeps 64.3 mV at full swing with fast
+  transistors and high-R passives at -20 C, 1.98 V (60.5 mV before). Fingers at exactly
+  7 um were avoided, since 7 um is a bin edge.
+- **The larger reference copies slowed vcm** to 39.2 ns at ss, 1.62 V, 85 C (36.1 ns
+  before; `signoff sim signoff/phaser.toml wake`), against 40 ns. Cause: XPD1 and
+  XPD2A/B grew by 100 um of l=0.8 gate on vbp, which the 50 uA master slews at wake-up.
+  Fix: the master at 100 uA (XN1 64/2, XP0 four 10 um fingers, 25 uA a finger as every
+  copy): 31.6 ns, t_wake 28.4 ns there, for 50 uA more. The bias draws 0.69 mA
+  (0.50 mA before) and active power at tt, 85 C is 28.5 mW (28.2 mW); at 1.98 V it reads
+  32.7 mW (32.3 mW), over the 32 mW that the budget sets there (reported, not a row).
+
 ## Trim
 
 - **After a failed `ac`, a device query answered 0 with no error.** Cause: `@m...[id]`
@@ -421,3 +449,18 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   tables at tt, ss and ff are unchanged, s21_db reads 12.4833 at ss (12.4832) and 6.6673
   at ff (6.6672), and each seed's table changed (seed 1: gain_rms_db 0.0505, was
   0.0480).
+- **The channel simulated every finger of the drawn core as its own MOSFET** (179 of them,
+  33 all-vss dummies among them), so a channel run cost about three times the schematic's.
+  Fix: `make extract` takes the tool's extracted netlist and merges each device's
+  parallel fingers (one model, width and length, the same gate, bulk and channel nets)
+  into one device with nf set and each net's junction areas added
+  (`layout/merge_fingers.tcl`, tests in `tests/merge.test`); the channel's configurations
+  name it as the leaf's `extracted` netlist, which signoff matches against the schematic.
+  vm_core goes from 179 to 58 devices. At tt, 1.8 V, 27 C the figures agree to the
+  printed digits or within 0.003 dB (op1db -5.738 against -5.737 dBm, t_wake 20.98 ns
+  both, strobe 0.9835 against 0.9838, headroom 125.51 mV both, trim 0.8324 against
+  0.8328 deg), and the CPU of a run falls: trim 26 s against 44 s, p1db 29 s against
+  48 s, wake 22.5 s against 38 s, headroom 21 s against 37 s, strobe 9.4 s against
+  14.6 s (`signoff sim signoff/phaser.toml BENCH --corner tt`, each with and without the
+  `extracted` key, four at a time). The kit's mismatch scales with the whole device's
+  W and L, so a merged device draws as its fingers do together.
