@@ -42,9 +42,11 @@ pending:
 
 layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/vm_core.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/driver.tcl
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds/vm_core.gds doc/vm_core_layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/driver.gds doc/driver_layout.png 800 600
 
 # the controller through the kit's stock sky130hd flow, always from a clean folder; its
 # stages must run one at a time, so -j1 even when check runs this beside other targets

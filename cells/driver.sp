@@ -72,18 +72,4 @@ XMT2 t2 vbn_d2 vss vss sky130_fd_pr__nfet_01v8 w=1440 l=0.35 nf=30 ad=208.8 as=2
 XR2A vdd rf_outn vss sky130_fd_pr__res_high_po w=5.73 l=1.14
 XR2B vdd rf_outp vss sky130_fd_pr__res_high_po w=5.73 l=1.14
 
-*** WIRE LOADS
-* wire load
-CWvmp vmp vss 10f
-* wire load
-CWvmn vmn vss 10f
-* wire load
-CWs1p s1p vss 10f
-* wire load
-CWs1n s1n vss 10f
-* wire load
-CWop rf_outp vss 10f
-* wire load
-CWon rf_outn vss 10f
-
 .ends driver

@@ -4,6 +4,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
+width, height = (int(sys.argv[3]), int(sys.argv[4])) if len(sys.argv) > 4 else (560, 800)
 
 # GDS layer, fill colour, dither pattern
 LAYERS = [
@@ -16,6 +17,8 @@ LAYERS = [
     ((68, 20), 0x0060ff, 9),   # met1
     ((69, 20), 0xff00ff, 10),  # met2
     ((70, 20), 0x00c0c0, 11),  # met3
+    ((89, 44), 0xd0b000, 12),  # MIM capacitor
+    ((71, 20), 0x808000, 12),  # met4
 ]
 
 view = lay.LayoutView()
@@ -33,4 +36,4 @@ for (layer, datatype), colour, dither in LAYERS:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 560, 800)
+view.save_image(png, width, height)

@@ -60,3 +60,35 @@ proc pin {name layer x y idx} {
     label $name c $layer
     port make $idx
 }
+
+# cut array over an area; each metal reaches 0.045 past the area on every side, which
+# holds every via's end-of-line enclosure
+proc vias {cut x1 y1 x2 y2} {
+    set lo [dict get {mcon li via1 m1 via2 m2 via3 m3} $cut]
+    set hi [dict get {mcon m1 via1 m2 via2 m3 via3 m4} $cut]
+    set g 0.045
+    if {$cut eq "mcon"} {
+        rect li $x1 $y1 $x2 $y2
+        set g 0.06
+    } else {
+        rect $lo [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]
+    }
+    rect $hi [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]
+    rect $cut $x1 $y1 $x2 $y2
+}
+
+# p-tap ring on the centre lines x1, x2, y1, y2, as the kit's guard rings: 0.17 um of
+# tap and li, contacts stopping 0.3 um short of each corner
+proc ptap_ring {x1 y1 x2 y2} {
+    foreach {a1 b1 a2 b2 horiz} [list $x1 $y1 $x2 $y1 1  $x1 $y2 $x2 $y2 1  $x1 $y1 $x1 $y2 0  $x2 $y1 $x2 $y2 0] {
+        if {$horiz} {
+            rect psd [expr {$a1 - 0.085}] [expr {$b1 - 0.085}] [expr {$a2 + 0.085}] [expr {$b2 + 0.085}]
+            rect li [expr {$a1 - 0.085}] [expr {$b1 - 0.085}] [expr {$a2 + 0.085}] [expr {$b2 + 0.085}]
+            rect psc [expr {$a1 + 0.3}] [expr {$b1 - 0.085}] [expr {$a2 - 0.3}] [expr {$b2 + 0.085}]
+        } else {
+            rect psd [expr {$a1 - 0.085}] [expr {$b1 - 0.085}] [expr {$a2 + 0.085}] [expr {$b2 + 0.085}]
+            rect li [expr {$a1 - 0.085}] [expr {$b1 - 0.085}] [expr {$a2 + 0.085}] [expr {$b2 + 0.085}]
+            rect psc [expr {$a1 - 0.085}] [expr {$b1 + 0.3}] [expr {$a2 + 0.085}] [expr {$b2 - 0.3}]
+        }
+    }
+}
