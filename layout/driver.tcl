@@ -50,11 +50,11 @@ proc pair {p cx cy h w dx ws wd} {
     }
     # gate straps: A's pads to the inner ring, B's to the outer one, both sides
     set xga [expr {0.96 * $h + 2.1}]
-    set xgb [expr {$xga + 0.6}]
+    set xgb [expr {$xga + $::rg}]
     foreach side {1 -1} par {1 0} {
         set yp [expr {$cy + $side * ($hw + 0.275)}]
         set yga [expr {$cy + $side * ($hw + 0.84)}]
-        set ygb [expr {$cy + $side * ($hw + 1.49)}]
+        set ygb [expr {$cy + $side * ($hw + 0.89 + $::rg)}]
         foreach {g j0 j1} [list A 0 $h B $h [expr {3 * $h}] A [expr {3 * $h}] $nf] {
             set lo 1e9
             set hi -1e9
@@ -74,7 +74,7 @@ proc pair {p cx cy h w dx ws wd} {
         hwire m2 [expr {$cx - $xgb - 0.15}] [expr {$cx + $xgb + 0.15}] $ygb 0.3
     }
     set ya [expr {$hw + 0.84}]
-    set yb [expr {$hw + 1.49}]
+    set yb [expr {$hw + 0.89 + $::rg}]
     foreach s {-1 1} {
         vwire m2 [expr {$cx + $s * $xga}] [expr {$cy - $ya}] [expr {$cy + $ya}] 0.3
         vwire m2 [expr {$cx + $s * $xgb}] [expr {$cy - $yb}] [expr {$cy + $yb}] 0.3
@@ -92,8 +92,8 @@ proc pair {p cx cy h w dx ws wd} {
 
 # Bottom band, under the tail bypass: the code inverters, the switches, the stage-1
 # array and the stage-2 tail turned along x, over a vss rail. Upper band: stage 1 at
-# the left edge (vmp, vmn), stage 2 beside it, rf_outp and rf_outn to the right edge,
-# the loads under a vdd rail.
+# the left edge (vmp, vmn), stage 2 over the middle of its tail, rf_outp and rf_outn to
+# the right edge, the loads under a vdd rail.
 set W 96.0
 set rail_x0 16.2
 set rail_y 3.6
@@ -115,25 +115,26 @@ set yL 9.67
 set yR 15.36
 set yU 21.05
 set coll_y0 27.0
-set coll_y1 30.2
+set coll_y1 33.0
 # tail bypass units, tl bar above them
 set cap_y 18.8
 set tlb_y0 34.4
 set tlb_y1 35.9
 # upper band
+set rg 1.2
 set ax1 15.0
-set ax2 50.0
+set ax2 $tx
 set yp 48.2
 set ydump 38.8
 set yrc 46.0
 set ycn 56.0
 set yr 63.8
 set vss_lo 37.0
-set vss_hi 54.0
+set vss_hi 54.6
 set vmp_y 49.0
 set vmn_y 47.4
 set s1p_y 58.1
-set s1n_y 59.3
+set s1n_y 60.5
 set op_y 56.6
 set on_y 58.2
 
@@ -443,14 +444,14 @@ foreach s {-1 1} {
 # m3 keeps 1.2 um above the bypass sheet.
 set tl_x [expr {$ax1 + 2.5}]
 vwire m3 $ax1 [expr {$tlb_y0 + 0.3}] [expr {$yp + 0.8}] 1.2
-rect m3 [expr {$ax1 - 0.6}] [expr {$tlb_y0 + 0.3}] [expr {$tl_x + 0.8}] [expr {$tlb_y1 + 0.05}]
+rect m3 [expr {$ax1 - 0.6}] [expr {$tlb_y0 + 0.3}] [expr {$tl_x + 0.8}] [expr {$tlb_y1 + 0.15}]
 vias via3 [expr {$ax1 - 0.5}] [expr {$tlb_y0 + 0.4}] [expr {$ax1 + 0.5}] [expr {$tlb_y1 - 0.1}]
-vias via2 [expr {$tl_x - 0.75}] [expr {$tlb_y0 + 0.4}] [expr {$tl_x + 0.75}] [expr {$tlb_y1 - 0.1}]
+vias via2 [expr {$tl_x - 0.75}] [expr {$tlb_y0 + 0.4}] [expr {$tl_x + 0.75}] [expr {$tlb_y1 + 0.1}]
 vwire m2 $tl_x [dict get $bar tl] [expr {$tlb_y1 - 0.05}] 1.6
 dict lappend ends tl $tl_x
 vwire m3 $ax2 [expr {$tlb_y0 + 0.3}] [expr {$yp + 0.8}] 2.0
-rect m3 [expr {$ax2 - 1.6}] [expr {$tlb_y0 + 0.3}] [expr {$ax2 + 1.6}] [expr {$tlb_y1 + 0.05}]
-vias via2 [expr {$ax2 - 1.5}] [expr {$tlb_y0 + 0.4}] [expr {$ax2 + 1.5}] [expr {$tlb_y1 - 0.1}]
+rect m3 [expr {$ax2 - 2.0}] [expr {$tlb_y0 + 0.3}] [expr {$ax2 + 2.0}] [expr {$yp - 3.7}]
+vias via2 [expr {$ax2 - 1.9}] [expr {$tlb_y0 + 0.4}] [expr {$ax2 + 1.9}] [expr {$tlb_y1 + 0.1}]
 vwire m2 $ax2 $coll_y0 [expr {$tlb_y1 - 0.05}] 3.2
 
 # ---- BARS ----
