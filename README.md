@@ -15,7 +15,8 @@ with its extracted netlist in place.
  rf_in± -||--+-[ RC-CR ]-[ RC-CR ]-> I±,Q± -> [ 4 Gilbert pairs  ] -> vm± -> [ stage 1 (CSA) ] -> [ stage 2 ] -> rf_out±
   100R   Cac   stage 1    stage 2            [ on shared R load ]          [ R load, 3-bit  ]    [ R load    ]   100R || 200fF
  source  cells/ppf.sp                        [ I/Q steering DAC ]          cells/driver.sp
-                                              cells/vm_core.sp (drawn: layout/vm_core.tcl)
+                                              cells/vm_core.sp              (drawn: layout/driver.tcl)
+                                              (drawn: layout/vm_core.tcl)
  iref -> cells/bias.sp (power-down by en, vcm regulator) -> vbn_dac, vbn_d1, vbn_d2, vcm
  cells/phaser_channel.sp wires the four leaves
 ```
@@ -28,7 +29,9 @@ list. A clean-clone run of `.ci/run` took 24.6 min and 156 core-minutes of CPU (
 system time of `/usr/bin/time`) on 8 cores, against the project's budget of 30 min and
 160 core-minutes. The channel figures below come from that run. They are simulated with
 the extracted vm_core and the schematics of ppf, driver and bias; the signoff table
-marks these rows "on the schematic" because three of the four blocks have no layout.
+marks these rows "on the schematic" because three of the four blocks are simulated as
+schematics. The drawn driver (below) came after that run: `make check` now also runs its
+own configuration, `signoff/driver.toml`, but no channel row simulates its layout yet.
 Each figure is the worst over the conditions named, and `signoff run` writes every value
 to `build/signoff/NAME/spec/values.csv`. Limits are the specification's (section 6)
 unless the row is named as the project's own. The datasheet (`doc/datasheet.md`) gives
@@ -96,16 +99,39 @@ Magic's full rules, an LVS match, and the gain-span row above; the planted fault
 `unit_wrong_bit` (one unit's drain on the wrong bit) fails LVS. The picture is drawn from
 the built GDS by `make layout-png`.
 
+## The drawn driver
+
+![driver layout](doc/driver_layout.png)
+
+`layout/driver.tcl` draws `cells/driver.sp` in the same way, with the shape helpers it
+shares with vm_core in `layout/shapes.tcl`. Each RF pair is one device split into halves
+in A-B-B-A order with a one-finger dummy at each end, its gate straps on two rings and
+its drain risers mirror images about the pair's axis; the neutralising capacitors are
+mirror images about stage 1's axis. The stage-1 tail (base and three legs) is one row of
+24/0.5 fingers, each leg symmetric about leg a at its centre, with XRD1 at the row's end;
+the stage-2 tail is one row of 48/0.35 fingers turned along x with XRD2 at its centre;
+the loads sit dummy, A, B, dummy. The tail bypass, three 28.8 um MIM units on one vss m3
+sheet, covers the bottom band: the code inverters, the switches and both tails. vmp and
+vmn enter on the left edge at vm_core's pitch, rf_outp and rf_outn leave on the right
+edge, drv2..drv0, vbn_d1 and vbn_d2 come in on the bottom edge at the left, and the vdd
+and vss pins sit at the right end of the top and bottom rails. The cell is 96 x 72 um
+(6912 um2) and extracts to 119 MOSFETs. `signoff run signoff/driver.toml` gives zero DRC
+errors in both decks, an LVS match, and the gain-range and phase-spread rows at tt, ss
+and ff. The trunks, their drops and the layout's failures are in `doc/design-notes.md`;
+the picture is drawn from the built GDS by `make layout-png`.
+
 ## Commands
 
-    make check     # the test command (CI runs it): make test, the drawn core's signoff run
-                   # and the crossed corners beside the controller's flow, then signoff run
-                   # on signoff/phaser.toml, then prints signoff/pending
+    make check     # the test command (CI runs it): make test, the drawn core's and the
+                   # drawn driver's signoff runs and the crossed corners beside the
+                   # controller's flow, then signoff run on signoff/phaser.toml, then
+                   # prints signoff/pending
     make trim      # build the 64-state table at tt and apply it at 1.8 V, 27 C and at the
                    # four supply and temperature extremes; prints the results
     make test      # tcltest cases of the trim, the netlist look-ups, the posts, the model's
                    # parameter reader and the controller bench's parsers
-    make layout    # build/gds/vm_core.gds from layout/vm_core.tcl (Magic, batch)
+    make layout    # build/gds/vm_core.gds and driver.gds from layout/*.tcl (Magic, batch)
+    make driver    # signoff run on signoff/driver.toml, the drawn driver alone
     make flow      # the controller through the kit's sky130hd flow, into build/flow
     make model-params  # the model's parameters and trim table at tt (model/*_tt.txt)
     make beams     # a thousand beam trials with the model; record doc/records/beams_tt.md
@@ -137,7 +163,8 @@ loop.
 
 - `cells/` one block a file: `ppf.sp`, `vm_core.sp`, `driver.sp`, `bias.sp`, and the
   wiring-only `phaser_channel.sp`.
-- `layout/` the Magic script of the drawn core and the PNG generator.
+- `layout/` the Magic scripts of the drawn core and driver, their shared shape helpers
+  (`shapes.tcl`) and the PNG generator.
 - `rtl/` the controller `phaser_ctrl.sv` and its self-checking bench.
 - `flow/` the controller's flow configuration and constraints for the kit's sky130hd
   flow.

@@ -251,11 +251,18 @@ The drawn vm_core with its switch drivers (Magic, from the kit's generators; 561
 
 ![vm_core layout](vm_core_layout.png)
 
+The drawn driver (Magic, from the kit's generators; 6912 um2, 119 MOSFETs extracted):
+
+![driver layout](driver_layout.png)
+
 ## What was not run
 
-- No layout of the polyphase, the driver or the bias: those three blocks are simulated as
-  schematics with estimated wire loads, and the extracted vm_core has capacitance only
-  (no wire resistance, no inductance).
+- No layout of the polyphase or the bias: those blocks are simulated as schematics with
+  estimated wire loads, and the extracted vm_core has capacitance only (no wire
+  resistance, no inductance). The driver is drawn and meets its own rows on its extracted
+  layout (`signoff/driver.toml`), but the channel figures here simulate its schematic,
+  which has no wire loads now (LVS refuses them); no channel row was run on the drawn
+  driver.
 - No noise analysis of any kind; ngspice's devices are silent in transient.
 - No measurement of the compression, the wake or the trim at crossed process corners.
   The check holds the headroom and the vcm loop there (`signoff/crossed.toml`: ss

@@ -236,6 +236,100 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   the stage-1 common mode about 29 mV for 15 ohm that the stage-2 tail's 64-77 mV at ss,
   1.62 V, 85 C cannot give up, and a narrower pair, about 0.35 dB of op1db.
 
+## Driver layout
+
+`layout/driver.tcl` (Magic, the kit's generators). Run: `signoff run signoff/driver.toml`
+(SIGNOFF PASS: DRC 0 in both decks, LVS match, `drv_range` 1.40-1.57 dB and
+`drv_spread` 0.48-0.76 deg over tt, ss and ff) and `signoff extract signoff/driver.toml
+driver`. The cell is 96 x 72 um (6912 um2) and extracts to 119 MOSFETs: 115 of the
+schematic and the four end dummies of the two pairs. Its wiring adds, from
+`build/extracted/driver.spice` (each net's coupling to all others): vmp 13.7 fF, vmn
+14.6 fF, s1p 44.7 fF, s1n 46.2 fF, rf_outp 29.9 fF, rf_outn 28.3 fF. The block bench at
+drv 0 reads 4.51 dB at tt on the layout against 5.02 dB on the schematic with its 10 fF
+wire loads (3.87 against 4.54 dB at ss, 7.15 against 7.52 dB at ff). Of the wiring,
+12.9 fF of each s1 net couples to tl and 17 fF of each output to t2, most of it the
+kit's full-length strips beside the pairs' source strips, as in vm_core. The channel's
+rows still simulate the driver's schematic: `signoff/phaser.toml` has no layout key for
+it yet.
+
+Trunks, at the sheet and via resistances of Magic's sky130A.tech (nominal: m1 and m2
+0.125 ohm/sq, m3 and m4 0.047 ohm/sq; mcon 9.3, via 4.5, via2 and via3 3.41 ohm a cut).
+Drops are from the current's entry to its far end; a rail's drop is integrated over the
+loads along it (a hand model of each path, not an extraction).
+
+| Net | Trunk | Layer | Width (um) | Length (um) | Current (mA) | Drop (mV) |
+|---|---|---|---|---|---|---|
+| vdd | rail, pin (x 94) to the stage-2 loads | m1, m2, m3 | 4.0 each | 20-31 | 12.4 falling to 4.0 | 2.3 |
+| vdd | rail, on to the far end of R1A | m1, m2, m3 | 4.0 each | 85 from the pin | 4.0 | 3.6 from the pin |
+| vdd | load heads up to the rail (R1, R2) | m1 | 5.69 | 1.1, 1.6 | 2.0, 4.2 | 0.05, 0.15 |
+| vss | rail, pin to the stage-2 tail's straps | m1, m2 over the bypass m3 sheet | 3.6, sheet 33 | 3-48 | 12.9 | 0.6 (7.6 on m1 and m2 alone) |
+| vss | rail, pin to the west end of the array | as above | 3.6, sheet 33 | 77 | 4.2 | 0.7 (8.9) |
+| vss | array source strips down to the rail | m1 | 0.23 | 1.7 | 0.3 a strip | 0.28 (0.14 at an end strip) |
+| vss | rail between XRD1's source and its farthest copy | m1, m2, m3 | 3.6, sheet 33 | 23 | rising to 4.2 | 0.06 (0.85) |
+| vss | stage-2 tail straps, eight, rail to the top strips | m2 | 1.0 | 22 | 1.09 each | XRD2's source 1.33, its copies 0.25-1.75 (mean 1.26) |
+| tl | stage-1 source bar down to the bypass | m3 | 1.2 | 13.5 | 4.05 | 2.1 |
+| tl | bypass level down to the array's tl bar | m2 | 1.6 | 9.4 | 4.05 | 3.0 |
+| t2 | stage-2 source bar down to the bypass | m3 | 2.0, then 4.0 | 3.7 + 9.8 | 8.4 | 1.7 |
+| t2 | bypass level down to the collector | m2 | 3.2 | 2.9 | 8.4 | 1.0 |
+| t2 | collector to the farthest strap | m2 | 6.0 | 22 | 4.2 falling to 1.05 | 1.0 |
+| t2 | tail straps, eight | m2 | 1.0 | 22 | 1.05 each | 1.4 |
+| s1n, s1p | load head down to the pair's drain bar | m3 | 0.8 | 11-16 | 2.0 | 1.6 |
+| rf_outn, rf_outp | load head down to the pair's drain bar | m3 | 1.6 | 12-16 | 4.2 | 2.0 |
+| td | dump pair's strip to the switches' td bar | m2 | 0.5 | 10.8 | up to 1.05 | 2.8 |
+| vbn_d1 | pin to XRD1 | m1 | 0.3 | 25.5 | 0.15 | 1.6, in series with the bias's source |
+| vbn_d2 | pin to XRD2 | m2 | 0.3 | 39 | 0.3 | 4.9, in series with the bias's source |
+
+So XRD1's source is within 0.06 mV of every copy's (the strips alike), XRD2's within
+1.1 mV (0.07 mV above the copies' mean), and every load within 3.6 mV (vdd) and 0.7 mV
+(vss) of its pin. The densest paths are the stage-2 source bar (m2 1.6 um at 4.2 mA a
+side, 2.6 mA/um), the t2 m2 at the bypass (2.6 mA/um) and the tl m2 (2.5 mA/um). Cuts:
+t2 27 via2 at the bypass and 20 at the source bar, tl 12 and 12, each stage-2 load head
+20 via1 and 16 via2, each stage-1 head 10 and 8, each stage-2 pair strip 3 (drain) or
+4 (source) via1 at 0.7 mA; the generators' mcon rows carry every strip.
+
+- **The bypass units failed capm.11 and capm.2b_a** (Magic: 580-592 markers; KLayout:
+  two). Cause: another unit's m3 plate, the rail's m3 between units and the tl and t2
+  landings lay within 1.34 um of a capacitor area, and Magic accepts m3 that close only
+  where it surrounds the area. Fix: the three bottom plates and the rail are one m3 sheet
+  under the bypass, the outer units mirrored so that their strip sides face away from
+  the close junction, and every other m3 at least 1.2 um above the sheet.
+- **A via2 from a bottom plate down to the switches' ring failed capm.8.** Cause: no
+  via2 may lie under a capacitor area, and the sheet covers the bottom band. Fix: that
+  ring reaches vss through li to the array's ring, whose source strips are on the rail.
+- **The units landed 0.73 um off** and left m3 slivers (met3.1). Cause: the kit places a
+  MIM unit by its capacitor area, while its m3 plate reaches 1.66 um past it on the strip
+  side and 0.2 um elsewhere. Fix: positions are of the capacitor areas.
+- **s1n and s1p extracted as one net.** Cause: their m4 runs, 0.8 um wide, were 0.8 um
+  apart centre to centre. Fix: 2.4 um apart, which also cut their coupling.
+- **Stage 2's gates extracted open.** Cause: via3 areas 0.2 um wide, under the 0.32 um
+  that one cut needs, so Magic wrote no cut. Fix: 0.36 um areas.
+- **DRC on the first full cut:** a neutralisation tap's via2 0.02 um from a gate jumper's
+  via (m2.2); the vbn_d2 wire and its via 0.25 um from the 3.6 um rail (m1.3b, m2.3b, 0.28
+  um beside wide metal); the inverters' unused pfet pads (0.067 um2, m1.6); a notch where
+  vbn_d2 met the tail's gate strap (m1.2). Fix: each shape moved or widened.
+- **The first cut broke the current limits in four places**, found by the trunk check,
+  not by a tool: the dump pair's td strip (0.23 um of m1) carried the whole dump current
+  (1.05 mA) to one end, 4.6 mA/um; tl left the bypass level through 4 via2 (1.9 mA for
+  4.05 mA) and ran down on 1.2 um of m2 (3.4 mA/um); t2 left it through 8 via2 (3.8 mA
+  for 8.4 mA). Fix: td leaves the middle of its strip, tl has 12 via2 and 1.6 um of m2,
+  t2 27 via2.
+- **The reference current ran along the stage-2 tail's gate strap.** vbn_d2 first landed
+  at the strap's foot, so XRD2's 0.3 mA flowed through 11 um of the 0.23 um strap to the
+  reference, 1.8 mV that raised the lower half's gates above XRD2's. Fix: vbn_d2 lands
+  beside XRD2; no current flows along the strap.
+- **The far tail fingers' drains sat 12 mV below the stage-2 pair's source** with stage 2
+  over the west end of its tail (3.2 um collector), taken from the tail's 64-77 mV of
+  headroom at ss, 1.62 V, 85 C where no simulation sees it. Fix: stage 2 over the middle
+  of the tail, a 6 um collector and a 4 um m3 down to it: about 5 mV. The s1 runs grew
+  from 27 to 45 um for it.
+- **The gate rings coupled the two gate nets of each pair** (vmp to vmn 4.9 fF, s1n to
+  s1p 10.3 fF with the s1 runs 1.2 um apart). Cause: each pair's A and B gate rings ran
+  0.6 um apart around it. Fix: rings 1.2 um apart and the s1 runs 2.4 um apart: 3.3 and
+  7.7 fF, 0.1 dB of gain at drv 0.
+- **Open:** the upper band's middle (about 30 x 19 um) is empty, set by the bypass
+  units' width below; moving the dump pair and the common-mode resistors there would
+  take about 5 um off the height.
+
 ## Trim
 
 - **After a failed `ac`, a device query answered 0 with no error.** Cause: `@m...[id]`
