@@ -250,7 +250,10 @@ wire loads (3.87 against 4.54 dB at ss, 7.15 against 7.52 dB at ff). Of the wiri
 12.9 fF of each s1 net couples to tl and 17 fF of each output to t2, most of it the
 kit's full-length strips beside the pairs' source strips, as in vm_core. The channel's
 rows still simulate the driver's schematic: `signoff/phaser.toml` has no layout key for
-it yet.
+it yet. In one scratch run with that key added (not committed), `signoff sim
+signoff/phaser.toml p1db --corner ff --at vdd=1.62 --at temp=85` read op1db -7.14 dBm
+with the drawn driver against -6.88 dBm with its schematic (no wire loads), and 3.46
+against 4.05 dB of small-signal gain on pair a; no other row or condition was run.
 
 Trunks, at the sheet and via resistances of Magic's sky130A.tech (nominal: m1 and m2
 0.125 ohm/sq, m3 and m4 0.047 ohm/sq; mcon 9.3, via 4.5, via2 and via3 3.41 ohm a cut).
