@@ -12,7 +12,8 @@ source [file join [file dirname [info script]] shapes.tcl]
 # A pair is one device of 4h fingers, halves A B B A, even strips the common source;
 # gate straps at pad level go to an inner m2 ring (A) and an outer one (B); drain bars
 # over the device at +2.3 (A) and -2.3 (B), the source bar between them. Its drains
-# leave upwards on m3 at cx -/+ dx, its source downwards at cx. Returns the ring corners.
+# leave upwards on m3 at cx -/+ dx, its source downwards at cx. Returns the gate rings'
+# x offsets and their top and bottom y.
 proc pair {p cx cy h w dx ws wd} {
     set nf [expr {4 * $h}]
     nfet $p $cx $cy 1 $w $nf l 0.15 guard 0
@@ -86,6 +87,33 @@ proc pair {p cx cy h w dx ws wd} {
         vias via2 [expr {$x - $wx / 2.0 + $g}] [expr {$y - $hv}] [expr {$x + $wx / 2.0 - $g}] [expr {$y + $hv}]
     }
     return [list $xga $xgb [expr {$cy + $ya}] [expr {$cy + $yb}] [expr {$cy - $ya}] [expr {$cy - $yb}]]
+}
+
+# Loads: dummy, A, B, dummy in one generator array; a dummy's heads are joined and tied
+# to the ring. Top heads run up into the vdd rail on m1. Returns the lower heads' centre.
+proc loads {name cx cy l} {
+    dev $name sky130_fd_pr__res_high_po_5p73 $cx $cy 0 l $l nx 4
+    set h0 [expr {$l / 2.0 - 0.025}]
+    set h1 [expr {$h0 + 2.045}]
+    foreach k {0 1 2 3} {
+        set x [expr {$cx + ($k - 1.5) * 6.21}]
+        if {$k == 0 || $k == 3} {
+            set s [expr {$k == 0 ? -1 : 1}]
+            rect m1 [expr {$x - 1.0}] [expr {$cy - $h1}] [expr {$x + 1.0}] [expr {$cy + $h1}]
+            rect m1 [expr {$x + $s * 2.5}] [expr {$cy - 0.145}] [expr {$cx + $s * 12.745}] [expr {$cy + 0.145}]
+            rect m1 [expr {$x + $s * 2.5}] [expr {$cy - $h1}] [expr {$x + $s * 2.845}] [expr {$cy + $h1}]
+            mcon [expr {$cx + $s * 12.745}] $cy
+        } else {
+            rect m1 [expr {$x - 2.845}] [expr {$cy + $h0}] [expr {$x + 2.845}] $::vdd_y0
+        }
+    }
+    return [expr {$cy - ($h0 + $h1) / 2.0}]
+}
+
+# ring tie: mcon on the ring, m1 to a vss line
+proc tie {x y0 y1} {
+    mcon $x $y0
+    vwire m1 $x $y0 $y1 0.23
 }
 
 # ---- FLOORPLAN ----
@@ -343,26 +371,6 @@ lassign $g2 xga2 xgb2 ygat2 ygbt2 ygab2 ygbb2
 
 # ---- LOADS ----
 
-# dummy, A, B, dummy in one generator array; a dummy's heads are joined and tied to
-# the ring. Top heads run up into the vdd rail on m1.
-proc loads {name cx cy l} {
-    dev $name sky130_fd_pr__res_high_po_5p73 $cx $cy 0 l $l nx 4
-    set h0 [expr {$l / 2.0 - 0.025}]
-    set h1 [expr {$h0 + 2.045}]
-    foreach k {0 1 2 3} {
-        set x [expr {$cx + ($k - 1.5) * 6.21}]
-        if {$k == 0 || $k == 3} {
-            set s [expr {$k == 0 ? -1 : 1}]
-            rect m1 [expr {$x - 1.0}] [expr {$cy - $h1}] [expr {$x + 1.0}] [expr {$cy + $h1}]
-            rect m1 [expr {$x + $s * 2.5}] [expr {$cy - 0.145}] [expr {$cx + $s * 12.745}] [expr {$cy + 0.145}]
-            rect m1 [expr {$x + $s * 2.5}] [expr {$cy - $h1}] [expr {$x + $s * 2.845}] [expr {$cy + $h1}]
-            mcon [expr {$cx + $s * 12.745}] $cy
-        } else {
-            rect m1 [expr {$x - 2.845}] [expr {$cy + $h0}] [expr {$x + 2.845}] $::vdd_y0
-        }
-    }
-    return [expr {$cy - ($h0 + $h1) / 2.0}]
-}
 set yh1 [loads R1 $ax1 $yr 2.24]
 set yh2 [loads R2 $ax2 $yr 1.14]
 
@@ -502,10 +510,6 @@ foreach x {31.0 93.5} {
         vias via2 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
         vias via1 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
     }
-}
-proc tie {x y0 y1} {
-    mcon $x $y0
-    vwire m1 $x $y0 $y1 0.23
 }
 foreach x [list [expr {$ax1 - 4.8}] [expr {$ax1 + 4.8}]] { tie $x [expr {$yp + 4.41}] $vss_hi }
 foreach x [list [expr {$ax2 - 6.7}] [expr {$ax2 + 6.7}]] { tie $x [expr {$yp + 4.435}] $vss_hi }
