@@ -241,8 +241,8 @@ findings belong to later work; they say "not built yet" there.
    * - P-1
      - Supply drops between blocks move the mirrors and no simulation sees them: the 8.4 mA stage-2 tail in the driver mirrors a diode in the bias, and 60 um of met1 trunk at the current-density limit drops about 20 mV, 13-16 % of the tail.
      - high
-     - Bias goes between blocks as current, each reference diode beside its copies. XRDAC now sits in vm_core in a site of the unit array's centre row. XRD1 and XRD2A/B move into the driver when it is drawn (not built yet); the drop budgets (5 mV reference to copies, 20 mV pins to loads) and the trunk table come with each drawn block.
-     - LVS of vm_core with XRDAC inside (vm_core); trim, headroom and power at tt gave the same figures before and after the move. The driver's and the channel's trunks: not built yet.
+     - Bias goes between blocks as current, each reference diode beside its copies. XRDAC sits in vm_core in a site of the unit array's centre row. The driver holds its own references: XRD1 in the row of the stage-1 array and XRD2 (one finger, in place of XRD2A/B) at the centre of the stage-2 tail's row, fed 150 and 300 uA by the bias. In the drawn driver XRD1's source is within 0.06 mV of its copies', XRD2's within 1.1 mV, and every load within 3.6 mV of its supply pin (hand model of each trunk at the kit's sheet and via resistances; table in the design notes). The bias's and the channel's trunks come with their layouts (not built yet).
+     - LVS of vm_core with XRDAC inside (vm_core) and of the driver with XRD1 and XRD2 inside (``signoff/driver.toml``); the driver's trunk table in the design notes. The bias's and the channel's trunks: not built yet.
    * - P-2
      - The plan's own changes broke the benches' device look-ups: the trim and model benches found the sign switches by their gate nets, which the new switch drivers change, and the power bench and the driver's block bench named devices that a drawn block renumbers.
      - high
@@ -256,8 +256,8 @@ findings belong to later work; they say "not built yet" there.
    * - P-4
      - The computing budget does not hold as planned: a driver drawn finger by finger gives at least 432 MOSFET instances and about 223 core-minutes before any new row, and a crossed-corner configuration that includes ``phaser.toml`` reruns every row at seven corners.
      - high
-     - Device budgets per leaf (vm_core 180, driver 120, bias 40), mirrors at their references' finger width, and ``signoff/crossed.toml`` with its own library and only the headroom and vcm loop rows.
-     - ``signoff/crossed.toml`` in ``make check`` (320 s beside the controller's flow); vm_core extracts to 179 MOSFETs; the whole check took 24.6 min and 156 core-minutes (README). The driver's and the bias's counts: not built yet.
+     - Device budgets per leaf (vm_core 180, driver 120, bias 40), mirrors at their references' finger width, and ``signoff/crossed.toml`` with its own library and only the headroom and vcm loop rows. The driver's mirrors are in one wide finger each (24/0.5 array units, 48/0.35 stage-2 tail fingers, each reference one such finger), its pairs in 7.25 and 7.3 um fingers. The trim solves each point from nodesets of its sign quadrant (34.6 to 21.4 Newton iterations a point at tt). The channel's configurations simulate each drawn leaf with its parallel fingers merged into one device (``make extract``; vm_core 179 fingers into 58 devices, the driver 119 into 27), which signoff matches against the schematic.
+     - vm_core extracts to 179 MOSFETs and the driver to 119 (``signoff/driver.toml``); tests/merge.test; the whole check's time and CPU are in the README. The bias's count: not built yet.
    * - P-5
      - The drawn vm_core already exceeded the current-density limit: one met1 strip 1.0 um wide carried the whole DAC current, 2.9-3.0 mA, against 2.8 mA/um.
      - medium

@@ -6,8 +6,8 @@ complementary binary I/Q current DACs sets the phase (a 7-bit code of two quadra
 and a 5-bit complementary magnitude), and a two-stage driver with a 3-bit gain array
 levels the amplitude. A bias block with power-down feeds them. A Tcl trim measures the
 channel and builds a 64-state table (5.625 degree steps, levelled gain) at each process
-corner. The vector modulator core is drawn in Magic and every channel figure is taken
-with its extracted netlist in place.
+corner. The vector modulator core and the driver are drawn in Magic, and every channel
+figure is taken with both extracted netlists in place.
 
 ```
             vcm                     vbn_dac                    vbn_d1, vbn_d2
@@ -23,51 +23,65 @@ with its extracted netlist in place.
 
 ## Results
 
-`make check` (the CI command) ends SIGNOFF PASS on all three configurations
-(`phaser.toml`, `vm_core.toml`, `crossed.toml`) with nothing on the project's pending
-list. A clean-clone run of `.ci/run` took 24.6 min and 156 core-minutes of CPU (user and
-system time of `/usr/bin/time`) on 8 cores, against the project's budget of 30 min and
-160 core-minutes. The channel figures below come from that run. They are simulated with
-the extracted vm_core and the schematics of ppf, driver and bias; the signoff table
-marks these rows "on the schematic" because three of the four blocks are simulated as
-schematics. The drawn driver (below) came after that run: `make check` now also runs its
-own configuration, `signoff/driver.toml`, but no channel row simulates its layout yet.
+`make check` (the CI command) ends SIGNOFF PASS on all four configurations
+(`phaser.toml`, `vm_core.toml`, `driver.toml`, `crossed.toml`) with nothing on the
+project's pending list. A clean-clone run of `.ci/run` took @@WALL@@ min and @@CPU@@
+core-minutes of CPU (user and system time of `/usr/bin/time`) on 8 cores, against the
+project's budget of 30 min and 160 core-minutes. The channel figures below come from
+that run. They are simulated with the extracted vm_core and driver (each device's
+parallel fingers merged into one, `make extract`) and the schematics of ppf and bias;
+the signoff table marks these rows "on the schematic" because two of the four blocks
+are still simulated as schematics. The column "schematic driver" gives each figure as
+it was with the driver's schematic (with its 10 fF wire loads) in place of its layout,
+from a `signoff run signoff/phaser.toml` of the same circuit before the layout landed.
 Each figure is the worst over the conditions named, and `signoff run` writes every value
 to `build/signoff/NAME/spec/values.csv`. Limits are the specification's (section 6)
 unless the row is named as the project's own. The datasheet (`doc/datasheet.md`) gives
 the same figures with the trim procedure and the plots.
 
-| Row | Figure | Limit | Conditions | Source and command |
-|---|---|---|---|---|
-| phase_rms | 1.35 deg worst (tt 0.81-0.90, ss 0.79-0.97, ff 1.08-1.35); untrimmed 4.90-6.83 deg | at most 2.8 deg | tt, ss, ff, each at 1.62/1.98 V and -20/85 C, worst of 2.40/2.44/2.48 GHz | extracted core, `make check` |
-| phase_rms_typical | 0.844 deg | at most 2.8 deg | tt, 1.8 V, 27 C | extracted core, `make check` or `make trim` |
-| phase_rms_mismatch | 0.902 deg worst (30 seeds: 0.783-0.902) | at most 2.8 deg | tt, table rebuilt for each seed | extracted core, `make check` |
-| gain_rms | 0.136 dB worst (tt 0.047-0.064, ss 0.061-0.072, ff 0.074-0.136); untrimmed 0.079-0.244 dB | at most 0.8 dB (stretch 0.4) | as phase_rms | extracted core, `make check` |
-| gain_rms_mismatch | 0.072 dB worst (30 seeds: 0.042-0.072) | at most 0.8 dB | as phase_rms_mismatch | extracted core, `make check` |
-| s21 (levelled gain) | +5.08 dB worst (tt 8.6-12.8, ss 10.0-13.7, ff 5.1-12.6) | at least -6 dB (stretch 0) | as phase_rms | extracted core, `make check` |
-| op1db | -6.93 dBm worst (tt -6.38 to -4.80, ss -5.98 to -4.34, ff -6.93 to -5.05) | at least -8 dBm | every corner at 1.62/1.98 V and -20/85 C, lower of the two bounding pairs | extracted core, transient, `make check` |
-| drv_phase | 0.51 deg worst (0.38-0.51); range 1.35-1.52 dB, steps 0.21-0.24 dB, monotonic | at most 4 deg | as op1db | extracted core, `make check` |
-| wake | 33.7 ns worst (tt 27.1-30.0, ss 29.2-33.7, ff 25.9-27.5); vcm within 1 % in 19.4-36.1 ns | at most 250 ns | as op1db | extracted core, transient, `make check` |
-| wake_typical (project) | 28.4 ns | at most 100 ns | tt, 1.8 V, 27 C | extracted core, transient, `make check` |
-| power | 27.8 mW (drv 7); 31.9 mW at 1.98 V and 23.8 mW at 1.62 V, reported | at most 32 mW | tt, 1.8 V | extracted core, transient, `make check` |
-| pd_current | I(vdd) 0.219 uA with en low; the 50 uA reference still flows from its own pin | reported | tt, 85 C | extracted core, transient, `make check` |
-| headroom (project) | 65.1 mV worst (ff, 1.98 V, 85 C, the vcm regulator's sense device) | at least 50 mV | every corner, 1.62/1.98 V, -20/85 C; drv 7 and drv 0, quiet and at full swing | extracted core, `make check` |
-| headroom_mismatch (project) | 63.2 mV worst (12 seeds: 63.2-85.7) | at least 50 mV | ss, 1.62 V, 85 C, fixed mismatch seeds | extracted core, `make check` |
-| headroom_crossed (project) | 60.5 mV worst (ff transistors with high-R passives, -20 C, 1.98 V, the stage-2 pair) | at least 50 mV | ss with low R and C, ff with high R and C, sf, fs, each at 1.62/1.98 V and -20/85 C | extracted core, `make check` (`signoff/crossed.toml`) |
-| vcm_loop_pm (project) | 54.6 deg worst (ff, 1.98 V, 85 C) | at least 45 deg | as headroom | extracted core, `make check` |
-| vcm_loop_pm_crossed (project) | 54.3 deg worst (ff with high R and C, 1.98 V, 85 C) | at least 45 deg | as headroom_crossed | extracted core, `make check` (`signoff/crossed.toml`) |
-| strobe_dac_current (project) | 0.980 of the settled DAC current at least (0.980-0.988) | at least 0.8 | every corner, 1.62/1.98 V, -20/85 C; both sign bits flipped and a = 15 <-> 16, each both ways, drv 7 | extracted core, transient, `make check` |
-| strobe_settle (project) | 1.64 ns worst (1.23-1.64) | at most 3 ns | as strobe_dac_current; code edge to within 0.5 dB and 3 deg of the new state | extracted core, transient, `make check` |
-| model_agreement | 0.008 deg (model 0.837 deg, transistors 0.844 deg) | at most 1 deg | tt, 1.8 V, 27 C | model from block simulations against the extracted core, `make check` |
-| model_ppf_quadrature, model_ppf_balance (project) | 0.34 deg, 0.039 dB | at most 3 deg, 0.5 dB | tt, balanced split, 2.40-2.48 GHz | model, `make check` |
-| ctrl_bench | 0 failures (801 checks on the RTL, 801 on the flow's netlist) | 0 | Icarus, sclk at clk/4 with random phase, the model's table | RTL and gate-level netlist, `make check` |
-| ctrl_setup_slack, ctrl_hold_slack | 10.27 ns, 0.194 ns (fast corner) | at least 0 | sky130hd slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), 5 % derate, 50 MHz | the flow's final layout with parasitics, `make check` |
-| ctrl_drc | 0 (router 0, KLayout 0, antenna 0) | 0 | the flow's final layout | `make check` |
-| gain_span (vm_core) | 0.475 dB (tt), 0.300 dB (ss, 1.62 V, 85 C), 0.788 dB (ff, 1.98 V, -20 C) | at most 1.5 dB | extracted vm_core alone, 128 codes at 2.44 GHz | extracted, `signoff run signoff/vm_core.toml` |
+| Row | Figure | Schematic driver | Limit | Conditions | Source and command |
+|---|---|---|---|---|---|
+| phase_rms | 1.34 deg worst (tt 0.83-0.96, ss 0.77-0.97, ff 1.08-1.34); untrimmed 4.90-6.83 deg | 1.34 deg | at most 2.8 deg | tt, ss, ff, each at 1.62/1.98 V and -20/85 C, worst of 2.40/2.44/2.48 GHz | extracted core and driver, `make check` |
+| phase_rms_typical | 0.828 deg | 0.834 deg | at most 2.8 deg | tt, 1.8 V, 27 C | extracted core and driver, `make check` or `make trim` |
+| phase_rms_mismatch | 0.901 deg worst (30 seeds: 0.766-0.901) | 0.904 deg | at most 2.8 deg | tt, table rebuilt for each seed | extracted core and driver, `make check` |
+| gain_rms | 0.114 dB worst (tt 0.044-0.062, ss 0.065-0.073, ff 0.084-0.114); untrimmed 0.078-0.245 dB | 0.115 dB | at most 0.8 dB (stretch 0.4) | as phase_rms | extracted core and driver, `make check` |
+| gain_rms_mismatch | 0.076 dB worst (30 seeds: 0.044-0.076) | 0.076 dB | at most 0.8 dB | as phase_rms_mismatch | extracted core and driver, `make check` |
+| s21 (levelled gain) | +4.28 dB worst (tt 6.7-12.3, ss 8.2-12.7, ff 4.3-13.5) | +4.80 dB | at least -6 dB (stretch 0) | as phase_rms | extracted core and driver, `make check` |
+| op1db | -7.22 dBm worst (tt -6.63 to -5.22, ss -6.20 to -4.89, ff -7.22 to -5.42) | -6.98 dBm | at least -8 dBm | every corner at 1.62/1.98 V and -20/85 C, lower of the two bounding pairs | extracted core and driver, transient, `make check` |
+| drv_phase | 0.67 deg worst (0.50-0.67); range 1.39-1.60 dB, steps 0.19-0.25 dB, monotonic | 0.61 deg | at most 4 deg | as op1db | extracted core and driver, `make check` |
+| wake | 29.2 ns worst (tt 19.3-23.9, ss 23.0-29.2, ff 16.9-18.9); vcm within 1 % in 17.0-31.6 ns | 29.2 ns | at most 250 ns | as op1db | extracted core and driver, transient, `make check` |
+| wake_typical (project) | 21.0 ns | 21.0 ns | at most 100 ns | tt, 1.8 V, 27 C | extracted core and driver, transient, `make check` |
+| power | 28.1 mW (drv 7); 32.2 mW at 1.98 V and 24.0 mW at 1.62 V, reported | 28.1 mW | at most 32 mW | tt, 1.8 V | extracted core and driver, transient, `make check` |
+| pd_current | I(vdd) 0.219 uA with en low; the 50 uA reference still flows from its own pin | 0.219 uA | reported | tt, 85 C | extracted core and driver, transient, `make check` |
+| headroom (project) | 65.4 mV worst (ff, 1.98 V, 85 C, the vcm regulator's sense device) | 65.4 mV | at least 50 mV | every corner, 1.62/1.98 V, -20/85 C; drv 7 and drv 0, quiet and at full swing | extracted core and driver, `make check` |
+| headroom_mismatch (project) | 77.0 mV worst (12 seeds: 77.0-97.7) | 76.0 mV | at least 50 mV | ss, 1.62 V, 85 C, fixed mismatch seeds | extracted core and driver, `make check` |
+| headroom_crossed (project) | 63.6 mV worst (sf, 85 C, 1.98 V) | not run | at least 50 mV | ss with low R and C, ff with high R and C, sf, fs, each at 1.62/1.98 V and -20/85 C | extracted core and driver, `make check` (`signoff/crossed.toml`) |
+| vcm_loop_pm (project) | 54.4 deg worst (ff, 1.98 V, 85 C) | 54.4 deg | at least 45 deg | as headroom | extracted core and driver, `make check` |
+| vcm_loop_pm_crossed (project) | 54.2 deg worst (ff with high R and C, 1.98 V, 85 C) | not run | at least 45 deg | as headroom_crossed | extracted core and driver, `make check` (`signoff/crossed.toml`) |
+| strobe_dac_current (project) | 0.980 of the settled DAC current at least (0.980-0.988) | 0.980 | at least 0.8 | every corner, 1.62/1.98 V, -20/85 C; both sign bits flipped and a = 15 <-> 16, each both ways, drv 7 | extracted core and driver, transient, `make check` |
+| strobe_settle (project) | 1.64 ns worst (1.23-1.64) | 1.64 ns | at most 3 ns | as strobe_dac_current; code edge to within 0.5 dB and 3 deg of the new state | extracted core and driver, transient, `make check` |
+| model_agreement | 0.009 deg (model 0.837 deg, transistors 0.828 deg) | 0.002 deg | at most 1 deg | tt, 1.8 V, 27 C | model from block simulations against the extracted core and driver, `make check` |
+| model_ppf_quadrature, model_ppf_balance (project) | 0.34 deg, 0.039 dB | 0.34 deg, 0.039 dB | at most 3 deg, 0.5 dB | tt, balanced split, 2.40-2.48 GHz | model, `make check` |
+| ctrl_bench | @@CTRL@@ | | 0 | Icarus, sclk at clk/4 with random phase, the model's table | RTL and gate-level netlist, `make check` |
+| ctrl_setup_slack, ctrl_hold_slack | @@SLACK@@ | | at least 0 | sky130hd slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), 5 % derate, 50 MHz | the flow's final layout with parasitics, `make check` |
+| ctrl_drc | @@DRC@@ | | 0 | the flow's final layout | `make check` |
+| gain_span (vm_core) | 0.475 dB (tt), 0.300 dB (ss, 1.62 V, 85 C), 0.788 dB (ff, 1.98 V, -20 C) | | at most 1.5 dB | extracted vm_core alone, 128 codes at 2.44 GHz | extracted, `signoff run signoff/vm_core.toml` |
+| drv_range, drv_spread (driver) | @@DRVROWS@@ | @@DRVSCH@@ | at least 1.2 dB; at most 2 deg | extracted driver alone at tt, ss and ff, fed at vm_core's output common mode through 270 ohm a side into 100 ohm and 200 fF, eight codes at 2.44 GHz | extracted, `signoff run signoff/driver.toml` |
 
-The trim tables use only driver codes 5-7 (for example 6, 14 and 44 states at tt); the
-driver keeps a 1.35-1.52 dB range for seeds and corners, and its lowest code keeps 74 % of
-the stage-1 current so that it no longer sets op1db. The per-state table of a trim run
+The driver's extracted wiring is larger than the 10 fF that each of its RF nets carried
+in the schematic: s1p 44.7 fF and s1n 46.2 fF (12.9 fF of each to the stage-1 tail),
+rf_outp 29.9 fF and rf_outn 28.3 fF (about 17 fF of each to the stage-2 tail), vmp
+13.7 fF and vmn 14.6 fF, each the sum of that net's extracted couplings. The route from
+vm_core to the driver adds an estimated 7.5 fF to each of vmp and vmn in
+`cells/phaser_channel.sp` (15 um of met2 between vss shields). Together they cost about
+0.5 dB of levelled gain and 0.24 dB of op1db at the worst condition (ff, 1.62 V, 85 C).
+Two design budgets of the architecture are missed by small amounts, neither of them a
+row: the largest driver step is 0.253 dB at ff, -20 C, 1.62 V (budget 0.25 dB), and
+active power at 1.98 V is 32.2 mW (budget 32 mW there); the design notes give both.
+
+The trim tables use only driver codes 4-7 (4, 14 and 46 states at drv 5, 6 and 7 at tt,
+1.8 V, 27 C); the driver keeps a 1.39-1.60 dB range for seeds and corners, and its lowest
+code keeps 74 % of the stage-1 current so that it does not set op1db. The per-state table of a trim run
 (phase and gain error of each state, untrimmed beside trimmed, and the count of states
 at each driver code) is written to `results.md` in its run folder; `make trim` prints it.
 
@@ -120,6 +134,15 @@ errors in both decks, an LVS match, and the gain-range and phase-spread rows at 
 and ff. The trunks, their drops and the layout's failures are in `doc/design-notes.md`;
 the picture is drawn from the built GDS by `make layout-png`.
 
+Both drawn leaves are simulated in the channel from their extracted netlists. Magic
+extracts every finger as its own MOSFET (179 in vm_core, 119 in the driver), which makes
+a channel run 1.5 to 1.7 times dearer than with the fingers merged (the trim at tt took
+44 s of CPU against 26 s); `make extract` merges
+the parallel fingers of each device into one with nf set (58 and 27 devices), and the
+channel's configurations name the merged netlists as the leaves' `extracted` netlists,
+which signoff matches against the schematics. At tt the merged and unmerged core gave
+the same figures to within 0.003 dB (design notes).
+
 ## Commands
 
     make check     # the test command (CI runs it): make test, the drawn core's and the
@@ -128,9 +151,10 @@ the picture is drawn from the built GDS by `make layout-png`.
                    # prints signoff/pending
     make trim      # build the 64-state table at tt and apply it at 1.8 V, 27 C and at the
                    # four supply and temperature extremes; prints the results
-    make test      # tcltest cases of the trim, the netlist look-ups, the posts, the model's
-                   # parameter reader and the controller bench's parsers
+    make test      # tcltest cases of the trim, the netlist look-ups, the finger merge, the
+                   # posts, the model's parameter reader and the controller bench's parsers
     make layout    # build/gds/vm_core.gds and driver.gds from layout/*.tcl (Magic, batch)
+    make extract   # the drawn leaves' extracted netlists with merged fingers, build/merged
     make driver    # signoff run on signoff/driver.toml, the drawn driver alone
     make flow      # the controller through the kit's sky130hd flow, into build/flow
     make model-params  # the model's parameters and trim table at tt (model/*_tt.txt)
@@ -164,7 +188,8 @@ loop.
 - `cells/` one block a file: `ppf.sp`, `vm_core.sp`, `driver.sp`, `bias.sp`, and the
   wiring-only `phaser_channel.sp`.
 - `layout/` the Magic scripts of the drawn core and driver, their shared shape helpers
-  (`shapes.tcl`) and the PNG generator.
+  (`shapes.tcl`), the finger merge of extracted netlists (`merge_fingers.tcl`) and the
+  PNG generator.
 - `rtl/` the controller `phaser_ctrl.sv` and its self-checking bench.
 - `flow/` the controller's flow configuration and constraints for the kit's sky130hd
   flow.

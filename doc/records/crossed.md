@@ -29,84 +29,84 @@ in the check too (`signoff/crossed.toml`); the block benches and drv_phase here 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| least Vds - Vdsat of the saturated devices at full code, quiet and at full swing, drv 7 and drv 0 | at least 50 | 60.49 | mV | ff_highrc temp=-20.0 vdd=1.98 | 60.49 | 139.58 | met on the schematic |
-| phase margin of the vcm regulator's loop, with the ppf's common-mode network as its load | at least 45 | 54.335 | deg | ff_highrc temp=85.0 vdd=1.98 | 54.335 | 74.075 | met on the schematic |
-| phase of code 0 (all Q) against code 31 (all I), ideal quadrature drive, 2.44 GHz | at least 80, at most 100 | 89.999 | deg | ss_lowrc temp=85.0 vdd=1.62 | 89.999 | 90 | met |
-| driver phase change across its eight gain codes, worst band edge | at most 4 | 0.57166 | deg | ff_highrc temp=85.0 vdd=1.98 | 0.27883 | 0.57166 | met on the schematic |
+| least Vds - Vdsat of the saturated devices at full code, quiet and at full swing, drv 7 and drv 0 | at least 50 | 63.61 | mV | sf temp=85.0 vdd=1.98 | 63.61 | 140.81 | met on the schematic |
+| phase margin of the vcm regulator's loop, with the ppf's common-mode network as its load | at least 45 | 54.17 | deg | ff_highrc temp=85.0 vdd=1.98 | 54.17 | 73.918 | met on the schematic |
+| phase of code 0 (all Q) against code 31 (all I), ideal quadrature drive, 2.44 GHz | at least 80, at most 100 | 89.999 | deg | ff_highrc temp=85.0 vdd=1.62 | 89.999 | 90 | met |
+| driver phase change across its eight gain codes, worst band edge | at most 4 | 0.85881 | deg | ff_highrc temp=85.0 vdd=1.98 | 0.34701 | 0.85881 | met on the schematic |
 
 | headroom_crossed | value |
 |---|---|
-| ff_highrc temp=-20.0 vdd=1.62 | 107.79 mV |
-| ff_highrc temp=-20.0 vdd=1.98 | 60.49 mV |
-| ff_highrc temp=85.0 vdd=1.62 | 101.57 mV |
-| ff_highrc temp=85.0 vdd=1.98 | 65.09 mV |
-| fs temp=-20.0 vdd=1.62 | 97.8 mV |
-| fs temp=-20.0 vdd=1.98 | 139.58 mV |
-| fs temp=85.0 vdd=1.62 | 92.07 mV |
-| fs temp=85.0 vdd=1.98 | 120.76 mV |
-| sf temp=-20.0 vdd=1.62 | 101.51 mV |
-| sf temp=-20.0 vdd=1.98 | 137.84 mV |
-| sf temp=85.0 vdd=1.62 | 103.1 mV |
-| sf temp=85.0 vdd=1.98 | 62.44 mV |
-| ss_lowrc temp=-20.0 vdd=1.62 | 88.66 mV |
-| ss_lowrc temp=-20.0 vdd=1.98 | 127.72 mV |
-| ss_lowrc temp=85.0 vdd=1.62 | 89.9 mV |
-| ss_lowrc temp=85.0 vdd=1.98 | 112.81 mV |
+| ff_highrc temp=-20.0 vdd=1.62 | 113.82 mV |
+| ff_highrc temp=-20.0 vdd=1.98 | 70.55 mV |
+| ff_highrc temp=85.0 vdd=1.62 | 101.65 mV |
+| ff_highrc temp=85.0 vdd=1.98 | 65.42 mV |
+| fs temp=-20.0 vdd=1.62 | 98.7 mV |
+| fs temp=-20.0 vdd=1.98 | 140.81 mV |
+| fs temp=85.0 vdd=1.62 | 92.83 mV |
+| fs temp=85.0 vdd=1.98 | 120.33 mV |
+| sf temp=-20.0 vdd=1.62 | 100.47 mV |
+| sf temp=-20.0 vdd=1.98 | 136.5 mV |
+| sf temp=85.0 vdd=1.62 | 102.22 mV |
+| sf temp=85.0 vdd=1.98 | 63.61 mV |
+| ss_lowrc temp=-20.0 vdd=1.62 | 89.17 mV |
+| ss_lowrc temp=-20.0 vdd=1.98 | 128.32 mV |
+| ss_lowrc temp=85.0 vdd=1.62 | 90.41 mV |
+| ss_lowrc temp=85.0 vdd=1.98 | 113.23 mV |
 
 | vcm_loop_pm_crossed | value |
 |---|---|
-| ff_highrc temp=-20.0 vdd=1.62 | 74.075 deg |
-| ff_highrc temp=-20.0 vdd=1.98 | 57.0969 deg |
-| ff_highrc temp=85.0 vdd=1.62 | 70.6165 deg |
-| ff_highrc temp=85.0 vdd=1.98 | 54.3351 deg |
-| fs temp=-20.0 vdd=1.62 | 71.219 deg |
-| fs temp=-20.0 vdd=1.98 | 62.9496 deg |
-| fs temp=85.0 vdd=1.62 | 67.9463 deg |
-| fs temp=85.0 vdd=1.98 | 60.3039 deg |
-| sf temp=-20.0 vdd=1.62 | 71.1078 deg |
-| sf temp=-20.0 vdd=1.98 | 63.1735 deg |
-| sf temp=85.0 vdd=1.62 | 67.7928 deg |
-| sf temp=85.0 vdd=1.98 | 60.7968 deg |
-| ss_lowrc temp=-20.0 vdd=1.62 | 66.3566 deg |
-| ss_lowrc temp=-20.0 vdd=1.98 | 62.9625 deg |
-| ss_lowrc temp=85.0 vdd=1.62 | 62.3428 deg |
-| ss_lowrc temp=85.0 vdd=1.98 | 59.56 deg |
+| ff_highrc temp=-20.0 vdd=1.62 | 73.9184 deg |
+| ff_highrc temp=-20.0 vdd=1.98 | 56.9817 deg |
+| ff_highrc temp=85.0 vdd=1.62 | 70.4249 deg |
+| ff_highrc temp=85.0 vdd=1.98 | 54.1705 deg |
+| fs temp=-20.0 vdd=1.62 | 71.0808 deg |
+| fs temp=-20.0 vdd=1.98 | 62.8666 deg |
+| fs temp=85.0 vdd=1.62 | 67.7827 deg |
+| fs temp=85.0 vdd=1.98 | 60.1852 deg |
+| sf temp=-20.0 vdd=1.62 | 70.9089 deg |
+| sf temp=-20.0 vdd=1.98 | 63.014 deg |
+| sf temp=85.0 vdd=1.62 | 67.5598 deg |
+| sf temp=85.0 vdd=1.98 | 60.5665 deg |
+| ss_lowrc temp=-20.0 vdd=1.62 | 66.1777 deg |
+| ss_lowrc temp=-20.0 vdd=1.98 | 62.8198 deg |
+| ss_lowrc temp=85.0 vdd=1.62 | 62.147 deg |
+| ss_lowrc temp=85.0 vdd=1.98 | 59.3838 deg |
 
 | vm_core_quadrature | value |
 |---|---|
-| ff_highrc temp=-20.0 vdd=1.62 | 89.9996 deg |
-| ff_highrc temp=-20.0 vdd=1.98 | 89.9997 deg |
-| ff_highrc temp=85.0 vdd=1.62 | 89.9997 deg |
+| ff_highrc temp=-20.0 vdd=1.62 | 89.9997 deg |
+| ff_highrc temp=-20.0 vdd=1.98 | 89.9998 deg |
+| ff_highrc temp=85.0 vdd=1.62 | 89.9994 deg |
 | ff_highrc temp=85.0 vdd=1.98 | 89.9996 deg |
 | fs temp=-20.0 vdd=1.62 | 89.9997 deg |
-| fs temp=-20.0 vdd=1.98 | 89.9997 deg |
-| fs temp=85.0 vdd=1.62 | 89.9996 deg |
+| fs temp=-20.0 vdd=1.98 | 89.9996 deg |
+| fs temp=85.0 vdd=1.62 | 89.9995 deg |
 | fs temp=85.0 vdd=1.98 | 89.9996 deg |
-| sf temp=-20.0 vdd=1.62 | 89.9996 deg |
+| sf temp=-20.0 vdd=1.62 | 89.9997 deg |
 | sf temp=-20.0 vdd=1.98 | 89.9997 deg |
-| sf temp=85.0 vdd=1.62 | 89.9997 deg |
+| sf temp=85.0 vdd=1.62 | 89.9996 deg |
 | sf temp=85.0 vdd=1.98 | 89.9996 deg |
-| ss_lowrc temp=-20.0 vdd=1.62 | 89.9997 deg |
-| ss_lowrc temp=-20.0 vdd=1.98 | 89.9996 deg |
+| ss_lowrc temp=-20.0 vdd=1.62 | 89.9996 deg |
+| ss_lowrc temp=-20.0 vdd=1.98 | 89.9997 deg |
 | ss_lowrc temp=85.0 vdd=1.62 | 89.9995 deg |
-| ss_lowrc temp=85.0 vdd=1.98 | 89.9996 deg |
+| ss_lowrc temp=85.0 vdd=1.98 | 89.9995 deg |
 
 | drv_phase_crossed | value |
 |---|---|
-| ff_highrc temp=-20.0 vdd=1.62 | 0.447753 deg |
-| ff_highrc temp=-20.0 vdd=1.98 | 0.517029 deg |
-| ff_highrc temp=85.0 vdd=1.62 | 0.523288 deg |
-| ff_highrc temp=85.0 vdd=1.98 | 0.571657 deg |
-| fs temp=-20.0 vdd=1.62 | 0.438393 deg |
-| fs temp=-20.0 vdd=1.98 | 0.501045 deg |
-| fs temp=85.0 vdd=1.62 | 0.416065 deg |
-| fs temp=85.0 vdd=1.98 | 0.464808 deg |
-| sf temp=-20.0 vdd=1.62 | 0.448586 deg |
-| sf temp=-20.0 vdd=1.98 | 0.510916 deg |
-| sf temp=85.0 vdd=1.62 | 0.42664 deg |
-| sf temp=85.0 vdd=1.98 | 0.475279 deg |
-| ss_lowrc temp=-20.0 vdd=1.62 | 0.326408 deg |
-| ss_lowrc temp=-20.0 vdd=1.98 | 0.376862 deg |
-| ss_lowrc temp=85.0 vdd=1.62 | 0.278832 deg |
-| ss_lowrc temp=85.0 vdd=1.98 | 0.319437 deg |
+| ff_highrc temp=-20.0 vdd=1.62 | 0.619306 deg |
+| ff_highrc temp=-20.0 vdd=1.98 | 0.784327 deg |
+| ff_highrc temp=85.0 vdd=1.62 | 0.731505 deg |
+| ff_highrc temp=85.0 vdd=1.98 | 0.858811 deg |
+| fs temp=-20.0 vdd=1.62 | 0.552692 deg |
+| fs temp=-20.0 vdd=1.98 | 0.661717 deg |
+| fs temp=85.0 vdd=1.62 | 0.549084 deg |
+| fs temp=85.0 vdd=1.98 | 0.639243 deg |
+| sf temp=-20.0 vdd=1.62 | 0.574723 deg |
+| sf temp=-20.0 vdd=1.98 | 0.680211 deg |
+| sf temp=85.0 vdd=1.62 | 0.572611 deg |
+| sf temp=85.0 vdd=1.98 | 0.660031 deg |
+| ss_lowrc temp=-20.0 vdd=1.62 | 0.390817 deg |
+| ss_lowrc temp=-20.0 vdd=1.98 | 0.46237 deg |
+| ss_lowrc temp=85.0 vdd=1.62 | 0.347011 deg |
+| ss_lowrc temp=85.0 vdd=1.98 | 0.406617 deg |
 

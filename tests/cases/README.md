@@ -11,3 +11,7 @@ Inputs of the tests that the project writes itself.
 - `strobe/make_cases.tcl` writes the synthetic `strobe.dat` runs of
   `tests/strobe_post.test` (code edges, DAC current dips and carrier settling with known
   answers, and garbled files) into temporary folders at test time.
+- `netlists/core.spice` is a small vm_core-like netlist for the device look-ups of
+  `tests/netlist.test`; `netlists/fingers.spice` holds fingers of one device in both
+  orientations, fingers of other sizes and nets, dummies, a resistor and wiring
+  capacitance for the finger merge of `tests/merge.test`.
