@@ -21,7 +21,7 @@ so every state has the same RF path.
              |                         |                             |
  rf_in± -||--+-[ RC-CR ]-[ RC-CR ]-> I±,Q± -> [ 4 Gilbert pairs  ] -> vm± -> [ stage 1 ] -> [ stage 2 ] -> rf_out±
              ppf (two stages)                [ I/Q current DAC  ]          [ 3-bit gain ]   [ R load  ]
-                                              vm_core (drawn)               driver
+                                              vm_core (drawn)               driver (drawn)
  iref -> bias (power-down by en, vcm regulator) -> vbn_dac, vbn_d1, vbn_d2, vcm
 
  sclk, sdi, cs_n -> phaser_ctrl: 64 x {vm[6:0], drv[2:0]}; strobe + state[5:0] -> vm, drv
@@ -72,61 +72,68 @@ Controller (`rtl/phaser_ctrl.sv`):
 
 ## Results
 
-Every channel figure is simulated in ngspice with the extracted vm_core and the
-schematics of ppf, driver and bias ("extracted core" below), except where the source says
-model or gate-level. The run is `make check` unless another command is named; each
-figure is the worst over the conditions given, and the range per corner is given where
-it helps. Limits are the specification's unless the row is the project's own.
+Every channel figure is simulated in ngspice with the extracted vm_core and driver (each
+device's fingers merged into one) and the schematics of ppf and bias ("extracted core
+and driver" below), except where the source says model or gate-level. The run is
+`make check` unless another command is named; each figure is the worst over the
+conditions given, and the range per corner is given where it helps. Limits are the
+specification's unless the row is the project's own.
 
 | Figure | Value | Limit | Condition | Source | Run |
 |---|---|---|---|---|---|
-| Phase error after trim, RMS | 1.35 deg (tt 0.81-0.90, ss 0.79-0.97, ff 1.08-1.35) | at most 2.8 deg | tt, ss, ff, each at 1.62/1.98 V and -20/85 C, worst of 2.40/2.44/2.48 GHz | extracted core | `make check` |
-| Phase error before trim, RMS | 4.90-6.83 deg | reported | as above | extracted core | `make check` |
-| Phase error after trim, typical | 0.844 deg | at most 2.8 deg | tt, 1.8 V, 27 C | extracted core | `make trim` |
-| Phase error after trim, mismatch | 0.902 deg (30 seeds: 0.783-0.902) | at most 2.8 deg | tt, table rebuilt for each seed | extracted core | `make check` |
-| Gain error after trim, RMS | 0.136 dB (tt 0.047-0.064, ss 0.061-0.072, ff 0.074-0.136) | at most 0.8 dB (stretch 0.4) | as phase error | extracted core | `make check` |
-| Gain error before trim, RMS | 0.079-0.244 dB | reported | as phase error | extracted core | `make check` |
-| Gain error after trim, mismatch | 0.072 dB (30 seeds: 0.042-0.072) | at most 0.8 dB | tt, 30 seeds | extracted core | `make check` |
-| Levelled gain (S21) | +5.08 dB (tt 8.6-12.8, ss 10.0-13.7, ff 5.1-12.6) | at least -6 dB (stretch 0) | as phase error | extracted core | `make check` |
-| Output 1 dB compression | -6.93 dBm (tt -6.38 to -4.80, ss -5.98 to -4.34, ff -6.93 to -5.05) | at least -8 dBm | 2.44 GHz, every corner at 1.62/1.98 V and -20/85 C, lower of code 31 at drv 0 and code 15 at drv 7 | extracted core, transient | `make check` |
-| Driver phase change over its eight codes | 0.51 deg (0.38-0.51) | at most 4 deg | as compression, worst band edge | extracted core | `make check` |
-| Driver gain range and largest step | 1.35-1.52 dB, steps at most 0.24 dB, monotonic | project's own | as compression | extracted core | `make check` |
-| Wake-up time | 33.7 ns (tt 27.1-30.0, ss 29.2-33.7, ff 25.9-27.5) | at most 250 ns | as compression, en edge to within 0.5 dB and 3 deg of settled | extracted core, transient | `make check` |
-| Wake-up time, typical | 28.4 ns | at most 100 ns (project's own) | tt, 1.8 V, 27 C | extracted core, transient | `make check` |
-| vcm settling to 1 % | 19.4-36.1 ns | reported (budgets: time constant at most 15 ns, 1 % within 40 ns of en) | as compression | extracted core, transient | `make check` |
-| Active power | 27.8 mW | at most 32 mW | tt, 1.8 V, 27 C, drv 7 | extracted core, transient | `make check` |
-| Active power at the supply ends | 23.8 mW at 1.62 V, 31.9 mW at 1.98 V | reported | tt, 27 C, drv 7 | extracted core, transient | `make check` |
-| Power-down supply current | 0.219 uA from vdd; the 50 uA reference still flows from its own pin | reported | tt, 85 C | extracted core, transient | `make check` |
-| Headroom (least Vds - Vdsat) | 65.1 mV | at least 50 mV (project's own) | every corner at 1.62/1.98 V and -20/85 C, full code, quiet and full swing, drv 7 and drv 0 | extracted core | `make check` |
-| vcm loop phase margin | 54.6 deg | at least 45 deg (project's own) | as headroom | extracted core (whole channel) | `make check` |
-| Headroom on mismatch seeds | 63.2 mV (12 seeds: 63.2-85.7) | at least 50 mV (project's own) | ss, 1.62 V, 85 C, fixed seeds | extracted core | `make check` |
-| Headroom at crossed corners | 60.5 mV | at least 50 mV (project's own) | ss with low R and C, ff with high R and C, sf, fs, each at 1.62/1.98 V and -20/85 C | extracted core | `make check` (`signoff/crossed.toml`) |
-| vcm loop phase margin at crossed corners | 54.3 deg | at least 45 deg (project's own) | as above | extracted core (whole channel) | `make check` (`signoff/crossed.toml`) |
-| DAC current through a code change | 0.980 of settled at least (0.980-0.988) | at least 0.8 (project's own) | every corner at 1.62/1.98 V and -20/85 C; both sign bits flipped and a = 15 <-> 16, each both ways, drv 7 | extracted core, transient | `make check` |
-| Carrier settling after a code change | 1.64 ns (1.23-1.64) | at most 3 ns (project's own) | as above, code edge to within 0.5 dB and 3 deg of the new state | extracted core, transient | `make check` |
+| Phase error after trim, RMS | 1.34 deg (tt 0.83-0.96, ss 0.77-0.97, ff 1.08-1.34) | at most 2.8 deg | tt, ss, ff, each at 1.62/1.98 V and -20/85 C, worst of 2.40/2.44/2.48 GHz | extracted core and driver | `make check` |
+| Phase error before trim, RMS | 4.90-6.83 deg | reported | as above | extracted core and driver | `make check` |
+| Phase error after trim, typical | 0.828 deg | at most 2.8 deg | tt, 1.8 V, 27 C | extracted core and driver | `make trim` |
+| Phase error after trim, mismatch | 0.901 deg (30 seeds: 0.766-0.901) | at most 2.8 deg | tt, table rebuilt for each seed | extracted core and driver | `make check` |
+| Gain error after trim, RMS | 0.114 dB (tt 0.044-0.062, ss 0.065-0.073, ff 0.084-0.114) | at most 0.8 dB (stretch 0.4) | as phase error | extracted core and driver | `make check` |
+| Gain error before trim, RMS | 0.078-0.245 dB | reported | as phase error | extracted core and driver | `make check` |
+| Gain error after trim, mismatch | 0.076 dB (30 seeds: 0.044-0.076) | at most 0.8 dB | tt, 30 seeds | extracted core and driver | `make check` |
+| Levelled gain (S21) | +4.28 dB (tt 6.7-12.3, ss 8.2-12.7, ff 4.3-13.5) | at least -6 dB (stretch 0) | as phase error | extracted core and driver | `make check` |
+| Output 1 dB compression | -7.22 dBm (tt -6.63 to -5.22, ss -6.20 to -4.89, ff -7.22 to -5.42) | at least -8 dBm | 2.44 GHz, every corner at 1.62/1.98 V and -20/85 C, lower of code 31 at drv 0 and code 15 at drv 7 | extracted core and driver, transient | `make check` |
+| Driver phase change over its eight codes | 0.67 deg (0.50-0.67) | at most 4 deg | as compression, worst band edge | extracted core and driver | `make check` |
+| Driver gain range and largest step | 1.39-1.60 dB, steps 0.19-0.25 dB (0.253 dB at ff, -20 C, 1.62 V), monotonic | project's own | as compression | extracted core and driver | `make check` |
+| Driver alone: gain range and phase spread over its eight codes | @@DRVROWS@@ | at least 1.2 dB; at most 2 deg (project's own) | tt, ss, ff; 2.44 GHz, fed at vm_core's output common mode through 270 ohm a side, into 100 ohm and 200 fF | extracted driver | `signoff run signoff/driver.toml` |
+| Wake-up time | 29.2 ns (tt 19.3-23.9, ss 23.0-29.2, ff 16.9-18.9) | at most 250 ns | as compression, en edge to within 0.5 dB and 3 deg of settled | extracted core and driver, transient | `make check` |
+| Wake-up time, typical | 21.0 ns | at most 100 ns (project's own) | tt, 1.8 V, 27 C | extracted core and driver, transient | `make check` |
+| vcm settling to 1 % | 17.0-31.6 ns | reported (budgets: time constant at most 15 ns, 1 % within 40 ns of en) | as compression | extracted core and driver, transient | `make check` |
+| Active power | 28.1 mW | at most 32 mW | tt, 1.8 V, 27 C, drv 7 | extracted core and driver, transient | `make check` |
+| Active power at the supply ends | 24.0 mW at 1.62 V, 32.2 mW at 1.98 V | reported | tt, 27 C, drv 7 | extracted core and driver, transient | `make check` |
+| Power-down supply current | 0.219 uA from vdd; the 50 uA reference still flows from its own pin | reported | tt, 85 C | extracted core and driver, transient | `make check` |
+| Headroom (least Vds - Vdsat) | 65.4 mV | at least 50 mV (project's own) | every corner at 1.62/1.98 V and -20/85 C, full code, quiet and full swing, drv 7 and drv 0 | extracted core and driver | `make check` |
+| vcm loop phase margin | 54.4 deg | at least 45 deg (project's own) | as headroom | extracted core and driver (whole channel) | `make check` |
+| Headroom on mismatch seeds | 77.0 mV (12 seeds: 77.0-97.7) | at least 50 mV (project's own) | ss, 1.62 V, 85 C, fixed seeds | extracted core and driver | `make check` |
+| Headroom at crossed corners | 63.6 mV | at least 50 mV (project's own) | ss with low R and C, ff with high R and C, sf, fs, each at 1.62/1.98 V and -20/85 C | extracted core and driver | `make check` (`signoff/crossed.toml`) |
+| vcm loop phase margin at crossed corners | 54.2 deg | at least 45 deg (project's own) | as above | extracted core and driver (whole channel) | `make check` (`signoff/crossed.toml`) |
+| DAC current through a code change | 0.980 of settled at least (0.980-0.988) | at least 0.8 (project's own) | every corner at 1.62/1.98 V and -20/85 C; both sign bits flipped and a = 15 <-> 16, each both ways, drv 7 | extracted core and driver, transient | `make check` |
+| Carrier settling after a code change | 1.64 ns (1.23-1.64) | at most 3 ns (project's own) | as above, code edge to within 0.5 dB and 3 deg of the new state | extracted core and driver, transient | `make check` |
 | vm_core gain span over 128 codes | 0.475 dB (tt), 0.300 dB (ss), 0.788 dB (ff) | at most 1.5 dB (project's own) | vm_core alone, 2.44 GHz | extracted vm_core | `signoff run signoff/vm_core.toml` |
-| Model against transistors, trimmed phase RMS | 0.008 deg (model 0.837 deg, transistors 0.844 deg) | at most 1 deg | tt, 1.8 V, 27 C | model from block simulations, and extracted core | `make check` |
+| Model against transistors, trimmed phase RMS | 0.009 deg (model 0.837 deg, transistors 0.828 deg) | at most 1 deg | tt, 1.8 V, 27 C | model from block simulations, and extracted core and driver | `make check` |
 | Model polyphase quadrature error, balanced split | 0.34 deg | at most 3 deg (project's own) | tt, 2.40-2.48 GHz | model | `make check` |
 | Model polyphase I/Q imbalance, balanced split | 0.039 dB | at most 0.5 dB (project's own) | tt, 2.40-2.48 GHz | model | `make check` |
-| Beam pointing error, four elements | 0.95 deg worst of 100 beams (1.50 deg worst of 4000) | reported | tt, steering 0/15/30/45 deg, element errors 2 deg and 0.25 dB RMS | model | `make check`; `make beams` |
-| Controller bench failures | 0 (801 checks on the RTL, 801 on the netlist) | 0 | Icarus, sclk at clk/4 with random phase, the model's trimmed table | RTL and the flow's gate-level netlist | `make check` |
-| Controller setup and hold slack | 10.27 ns and 0.194 ns | at least 0 | 50 MHz, sky130hd slow and fast corners, 5 % derate | the flow's final layout with parasitics | `make check` |
-| Controller DRC errors | 0 | 0 | the flow's final layout: router, KLayout deck, antennas | the flow's final layout | `make check` |
+| Beam pointing error, four elements | @@BEAM@@ | reported | tt, steering 0/15/30/45 deg, element errors 2 deg and 0.25 dB RMS | model | `make check`; `make beams` |
+| Controller bench failures | @@CTRL@@ | 0 | Icarus, sclk at clk/4 with random phase, the model's trimmed table | RTL and the flow's gate-level netlist | `make check` |
+| Controller setup and hold slack | @@SLACK@@ | at least 0 | 50 MHz, sky130hd slow and fast corners, 5 % derate | the flow's final layout with parasitics | `make check` |
+| Controller DRC errors | @@DRC@@ | 0 | the flow's final layout: router, KLayout deck, antennas | the flow's final layout | `make check` |
 
 ## Trim procedure
 
-The trim is `benches/trim.tcl`, using the procedures of `tcl/trim.tcl`. It drives one
-ngspice process in pipe mode, changes the code sources with `alter` and runs each
-measurement as one `.ac` at 2.40, 2.44 and 2.48 GHz. Every record carries the
+The trim is `benches/trim.tcl`, using the procedures of `tcl/trim.tcl`. It drives
+ngspice in pipe mode, one process for each sign quadrant (vm[6:5]) whose deck carries
+nodesets at that quadrant's solution, one process computing at a time; it changes the
+code sources with `alter` and runs each measurement as one `.ac` at 2.40, 2.44 and
+2.48 GHz. Every record carries the
 simulator's read-back of its request number, temperature, v(vdd) and the I- and Q-side
 DAC currents, and every batch of records is checked before it is used. Any failure
 prints `trim: ERROR:` with the reason and exits non-zero, so no table or figure is
 written. `make trim` runs it at tt and prints the result.
 
 1. **Build condition.** Inputs: the process corner, the netlist with the extracted
-   vm_core, the header's apply condition. The deck is built at 1.8 V and 27 C. A first
-   operating point gives nodesets for the nets that no code moves. Checks: the header's
-   `.temp` and vdd equal the run's condition; at least 20 nodesets. Failure prints, for
+   vm_core and driver, the header's apply condition. The deck is built at 1.8 V and 27 C
+   with Newton tolerances of 1e-6 (relative) and 0.1 uV. A first operating point gives
+   nodesets for the nets that no code moves, and each quadrant's process gets nodesets on
+   every node at its own representative code (a = 15, drv 4), solved again at the apply
+   condition when that differs. Checks: the header's `.temp` and vdd equal the run's
+   condition; at least 20 nodesets. Failure prints, for
    example, `trim: ERROR: header .temp 85 differs from SIGNOFF_TEMP 27` or `trim:
    ERROR: only 12 nodesets from the first operating point`.
 2. **Measure.** All 128 codes at driver code 4 (step 2a) and code 31 at driver codes 0
@@ -197,12 +204,14 @@ The 50 uA reference still flows from its own pin into the always-on iref diode.
 The supply current in power-down is 0.219 uA at tt, 85 C; the reference's 50 uA comes
 from the bench's own source and is reported beside it.
 
-When en rises the reference branches (about 100 uA each) charge their gate nets, and
-the vcm regulator drives the polyphase's common-mode network through its output device,
-which sources about 0.5 mA while the network charges; vcm is within 1 % in 19.4-36.1 ns. The
-carrier is within 0.5 dB and 3 deg of its settled value 25.9-33.7 ns after the enable edge over
-every corner, supply and temperature (limit 250 ns), and 28.4 ns at tt, 1.8 V, 27 C (the
-project's own line for the typical corner is 100 ns). The wake bench
+When en rises the 100 uA master charges the PMOS mirror gates, the reference branches
+(100 uA into vm_core, 150 and 300 uA into the driver's two reference diodes) charge
+their gate nets, and the vcm regulator drives the polyphase's common-mode network
+through its output device, which sources about 0.5 mA while the network charges; vcm is
+within 1 % in 17.0-31.6 ns. The carrier is within 0.5 dB and 3 deg of its settled value
+16.9-29.2 ns after the enable edge over every corner, supply and temperature (limit
+250 ns), and 21.0 ns at tt, 1.8 V, 27 C (the project's own line for the typical corner
+is 100 ns). The wake bench
 runs 500 ns and takes the settled carrier from its last 100 ns, which must agree with the
 100 ns before within 0.05 dB and 0.3 deg.
 
@@ -219,24 +228,24 @@ through 1 kohm with 100 ps source edges, drv 7). Each code pin loads its source 
 
 ## Plots
 
-Made by `make plots`: the trim, compression and wake plots from the extracted core at
-tt, 1.8 V, 27 C (`signoff sim signoff/phaser.toml trim p1db wake --corner tt --samples 0
+Made by `make plots`: the trim, compression and wake plots from the extracted core and
+driver at tt, 1.8 V, 27 C (`signoff sim signoff/phaser.toml trim p1db wake --corner tt --samples 0
 --at vdd=1.8 --at temp=27`), the beam from the model with `model/params_tt.txt` and
 `model/table_tt.txt`, and the layout from the built GDS (`make layout-png`). The
 generator is `tcl/plots.tcl` with gnuplot.
 
 Phase error (untrimmed and trimmed) and gain error of each state at 2.44 GHz (extracted
-core):
+core and driver):
 
 ![trim](plots/trim_states.png)
 
 Output power against available input power at 2.44 GHz for the two bounding pairs
-(extracted core, transient):
+(extracted core and driver, transient):
 
 ![compression](plots/compression.png)
 
 The carrier at the output after the enable edge, against its settled value (extracted
-core, transient; the dashed lines are the 0.5 dB and 3 deg bounds):
+core and driver, transient; the dashed lines are the 0.5 dB and 3 deg bounds):
 
 ![wake](plots/wake.png)
 
@@ -251,18 +260,19 @@ The drawn vm_core with its switch drivers (Magic, from the kit's generators; 561
 
 ![vm_core layout](vm_core_layout.png)
 
-The drawn driver (Magic, from the kit's generators; 6912 um2, 119 MOSFETs extracted):
+The drawn driver (Magic, from the kit's generators; 6912 um2, 119 MOSFETs extracted;
+`make layout-png`):
 
 ![driver layout](driver_layout.png)
 
 ## What was not run
 
 - No layout of the polyphase or the bias: those blocks are simulated as schematics with
-  estimated wire loads, and the extracted vm_core has capacitance only (no wire
-  resistance, no inductance). The driver is drawn and meets its own rows on its extracted
-  layout (`signoff/driver.toml`), but the channel figures here simulate its schematic,
-  which has no wire loads now (LVS refuses them); no channel row was run on the drawn
-  driver.
+  estimated wire loads, and the routes between the leaves are estimates too (vmp and
+  vmn 7.5 fF each in `cells/phaser_channel.sp`). The extracted vm_core and driver have
+  capacitance only (no wire resistance, no inductance), so no simulation sees a supply
+  drop or a gate's resistance; the driver's trunks and drops are a hand model in the
+  design notes.
 - No noise analysis of any kind; ngspice's devices are silent in transient.
 - No measurement of the compression, the wake or the trim at crossed process corners.
   The check holds the headroom and the vcm loop there (`signoff/crossed.toml`: ss

@@ -256,6 +256,12 @@ Figures are from plain ngspice runs of the block benches named, at the corner na
   op1db -6.95 dBm there, and the stage-2 pair keeps 64.3 mV at full swing with fast
   transistors and high-R passives at -20 C, 1.98 V (60.5 mV before). Fingers at exactly
   7 um were avoided, since 7 um is a bin edge.
+- **The largest driver step is 0.253 dB** at ff, -20 C, 1.62 V (drvphase on the
+  channel, drawn driver), against the 0.25 dB budget; it was 0.244 dB with 122/6 of the
+  old units. Cause: the base is 20 legs-a now against 20.3 before, so each step is about
+  1.6 % larger, and fast transistors at low supply give the widest range (1.60 dB).
+  Left as it is: one more base finger would break the array's symmetry about leg a, and
+  the gain error after trim is 0.114 dB at worst against 0.8 dB.
 - **The larger reference copies slowed vcm** to 39.2 ns at ss, 1.62 V, 85 C (36.1 ns
   before; `signoff sim signoff/phaser.toml wake`), against 40 ns. Cause: XPD1 and
   XPD2A/B grew by 100 um of l=0.8 gate on vbp, which the 50 uA master slews at wake-up.
@@ -276,12 +282,14 @@ schematic and the four end dummies of the two pairs. Its wiring adds, from
 drv 0 reads 4.51 dB at tt on the layout against 5.02 dB on the schematic with its 10 fF
 wire loads (3.87 against 4.54 dB at ss, 7.15 against 7.52 dB at ff). Of the wiring,
 12.9 fF of each s1 net couples to tl and 17 fF of each output to t2, most of it the
-kit's full-length strips beside the pairs' source strips, as in vm_core. The channel's
-rows still simulate the driver's schematic: `signoff/phaser.toml` has no layout key for
-it yet. In one scratch run with that key added (not committed), `signoff sim
-signoff/phaser.toml p1db --corner ff --at vdd=1.62 --at temp=85` read op1db -7.14 dBm
-with the drawn driver against -6.88 dBm with its schematic (no wire loads), and 3.46
-against 4.05 dB of small-signal gain on pair a; no other row or condition was run.
+kit's full-length strips beside the pairs' source strips, as in vm_core. On the channel
+(`signoff run signoff/phaser.toml`, merged fingers, the vm_core-to-driver routes as
+7.5 fF each) the drawn driver costs 0.24 dB of op1db at its worst condition (-7.22
+against -6.98 dBm at ff, 1.62 V, 85 C, against the schematic with its 10 fF wire
+loads), 0.52 dB of the worst levelled gain (+4.28 against +4.80 dB) and 0.06 deg of
+driver phase spread (0.67 against 0.61 deg); the trimmed errors move by under 0.01 deg
+and 0.003 dB, and headroom, power, wake and the code changes not at all at their printed
+digits.
 
 Trunks, at the sheet and via resistances of Magic's sky130A.tech (nominal: m1 and m2
 0.125 ohm/sq, m3 and m4 0.047 ohm/sq; mcon 9.3, via 4.5, via2 and via3 3.41 ohm a cut).
