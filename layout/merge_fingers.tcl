@@ -1,5 +1,3 @@
-# Merge the parallel fingers of an extracted netlist into one device each.
-#   tclsh layout/merge_fingers.tcl IN.spice OUT.spice
 # Magic extracts every finger as its own MOSFET. Fingers of one model, width and length
 # whose gate, bulk and channel nets agree are one device: they become a single line with
 # nf = the finger count, w = the total width, and the junction areas and perimeters of
