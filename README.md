@@ -25,7 +25,7 @@ figure is taken with both extracted netlists in place.
 
 `make check` (the CI command) ends SIGNOFF PASS on all four configurations
 (`phaser.toml`, `vm_core.toml`, `driver.toml`, `crossed.toml`) with nothing on the
-project's pending list. A clean-clone run of `.ci/run` took @@WALL@@ min and @@CPU@@
+project's pending list. A clean-clone run of `.ci/run` took 10.9 min and 57
 core-minutes of CPU (user and system time of `/usr/bin/time`) on 8 cores, against the
 project's budget of 30 min and 160 core-minutes. The channel figures below come from
 that run. They are simulated with the extracted vm_core and driver (each device's
@@ -62,11 +62,11 @@ the same figures with the trim procedure and the plots.
 | strobe_settle (project) | 1.64 ns worst (1.23-1.64) | 1.64 ns | at most 3 ns | as strobe_dac_current; code edge to within 0.5 dB and 3 deg of the new state | extracted core and driver, transient, `make check` |
 | model_agreement | 0.009 deg (model 0.837 deg, transistors 0.828 deg) | 0.002 deg | at most 1 deg | tt, 1.8 V, 27 C | model from block simulations against the extracted core and driver, `make check` |
 | model_ppf_quadrature, model_ppf_balance (project) | 0.34 deg, 0.039 dB | 0.34 deg, 0.039 dB | at most 3 deg, 0.5 dB | tt, balanced split, 2.40-2.48 GHz | model, `make check` |
-| ctrl_bench | @@CTRL@@ | | 0 | Icarus, sclk at clk/4 with random phase, the model's table | RTL and gate-level netlist, `make check` |
-| ctrl_setup_slack, ctrl_hold_slack | @@SLACK@@ | | at least 0 | sky130hd slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), 5 % derate, 50 MHz | the flow's final layout with parasitics, `make check` |
-| ctrl_drc | @@DRC@@ | | 0 | the flow's final layout | `make check` |
+| ctrl_bench | 0 failures (801 checks on the RTL, 801 on the flow's netlist) | | 0 | Icarus, sclk at clk/4 with random phase, the model's table | RTL and gate-level netlist, `make check` |
+| ctrl_setup_slack, ctrl_hold_slack | 10.27 ns, 0.194 ns (fast corner) | | at least 0 | sky130hd slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), 5 % derate, 50 MHz | the flow's final layout with parasitics, `make check` |
+| ctrl_drc | 0 (router 0, KLayout 0, antenna 0) | | 0 | the flow's final layout | `make check` |
 | gain_span (vm_core) | 0.475 dB (tt), 0.300 dB (ss, 1.62 V, 85 C), 0.788 dB (ff, 1.98 V, -20 C) | | at most 1.5 dB | extracted vm_core alone, 128 codes at 2.44 GHz | extracted, `signoff run signoff/vm_core.toml` |
-| drv_range, drv_spread (driver) | @@DRVROWS@@ | @@DRVSCH@@ | at least 1.2 dB; at most 2 deg | extracted driver alone at tt, ss and ff, fed at vm_core's output common mode through 270 ohm a side into 100 ohm and 200 fF, eight codes at 2.44 GHz | extracted, `signoff run signoff/driver.toml` |
+| drv_range, drv_spread (driver) | range 1.40-1.57 dB (tt 1.51); spread 0.48-0.76 deg (tt 0.66) | 1.41-1.58 dB; 0.42-0.73 deg | at least 1.2 dB; at most 2 deg | extracted driver alone at tt, ss and ff, fed at vm_core's output common mode through 270 ohm a side into 100 ohm and 200 fF, eight codes at 2.44 GHz | extracted, `signoff run signoff/driver.toml` |
 
 The driver's extracted wiring is larger than the 10 fF that each of its RF nets carried
 in the schematic: s1p 44.7 fF and s1n 46.2 fF (12.9 fF of each to the stage-1 tail),

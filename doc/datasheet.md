@@ -92,7 +92,7 @@ specification's unless the row is the project's own.
 | Output 1 dB compression | -7.22 dBm (tt -6.63 to -5.22, ss -6.20 to -4.89, ff -7.22 to -5.42) | at least -8 dBm | 2.44 GHz, every corner at 1.62/1.98 V and -20/85 C, lower of code 31 at drv 0 and code 15 at drv 7 | extracted core and driver, transient | `make check` |
 | Driver phase change over its eight codes | 0.67 deg (0.50-0.67) | at most 4 deg | as compression, worst band edge | extracted core and driver | `make check` |
 | Driver gain range and largest step | 1.39-1.60 dB, steps 0.19-0.25 dB (0.253 dB at ff, -20 C, 1.62 V), monotonic | project's own | as compression | extracted core and driver | `make check` |
-| Driver alone: gain range and phase spread over its eight codes | @@DRVROWS@@ | at least 1.2 dB; at most 2 deg (project's own) | tt, ss, ff; 2.44 GHz, fed at vm_core's output common mode through 270 ohm a side, into 100 ohm and 200 fF | extracted driver | `signoff run signoff/driver.toml` |
+| Driver alone: gain range and phase spread over its eight codes | range 1.40-1.57 dB (tt 1.51); spread 0.48-0.76 deg (tt 0.66) | at least 1.2 dB; at most 2 deg (project's own) | tt, ss, ff; 2.44 GHz, fed at vm_core's output common mode through 270 ohm a side, into 100 ohm and 200 fF | extracted driver | `signoff run signoff/driver.toml` |
 | Wake-up time | 29.2 ns (tt 19.3-23.9, ss 23.0-29.2, ff 16.9-18.9) | at most 250 ns | as compression, en edge to within 0.5 dB and 3 deg of settled | extracted core and driver, transient | `make check` |
 | Wake-up time, typical | 21.0 ns | at most 100 ns (project's own) | tt, 1.8 V, 27 C | extracted core and driver, transient | `make check` |
 | vcm settling to 1 % | 17.0-31.6 ns | reported (budgets: time constant at most 15 ns, 1 % within 40 ns of en) | as compression | extracted core and driver, transient | `make check` |
@@ -110,10 +110,10 @@ specification's unless the row is the project's own.
 | Model against transistors, trimmed phase RMS | 0.009 deg (model 0.837 deg, transistors 0.828 deg) | at most 1 deg | tt, 1.8 V, 27 C | model from block simulations, and extracted core and driver | `make check` |
 | Model polyphase quadrature error, balanced split | 0.34 deg | at most 3 deg (project's own) | tt, 2.40-2.48 GHz | model | `make check` |
 | Model polyphase I/Q imbalance, balanced split | 0.039 dB | at most 0.5 dB (project's own) | tt, 2.40-2.48 GHz | model | `make check` |
-| Beam pointing error, four elements | @@BEAM@@ | reported | tt, steering 0/15/30/45 deg, element errors 2 deg and 0.25 dB RMS | model | `make check`; `make beams` |
-| Controller bench failures | @@CTRL@@ | 0 | Icarus, sclk at clk/4 with random phase, the model's trimmed table | RTL and the flow's gate-level netlist | `make check` |
-| Controller setup and hold slack | @@SLACK@@ | at least 0 | 50 MHz, sky130hd slow and fast corners, 5 % derate | the flow's final layout with parasitics | `make check` |
-| Controller DRC errors | @@DRC@@ | 0 | the flow's final layout: router, KLayout deck, antennas | the flow's final layout | `make check` |
+| Beam pointing error, four elements | 0.95 deg worst of 100 beams (1.49 deg worst of 4000) | reported | tt, steering 0/15/30/45 deg, element errors 2 deg and 0.25 dB RMS | model | `make check`; `make beams` |
+| Controller bench failures | 0 failures (801 checks on the RTL, 801 on the flow's netlist) | 0 | Icarus, sclk at clk/4 with random phase, the model's trimmed table | RTL and the flow's gate-level netlist | `make check` |
+| Controller setup and hold slack | 10.27 ns, 0.194 ns (fast corner) | at least 0 | 50 MHz, sky130hd slow and fast corners, 5 % derate | the flow's final layout with parasitics | `make check` |
+| Controller DRC errors | 0 (router 0, KLayout 0, antenna 0) | 0 | the flow's final layout: router, KLayout deck, antennas | the flow's final layout | `make check` |
 
 ## Trim procedure
 

@@ -569,3 +569,11 @@ t2 27 via2 at the bypass and 20 at the source bar, tl 12 and 12, each stage-2 lo
   14.6 s (`signoff sim signoff/phaser.toml BENCH --corner tt`, each with and without the
   `extracted` key, four at a time). The kit's mismatch scales with the whole device's
   W and L, so a merged device draws as its fingers do together.
+- **The check's cost with both leaves drawn:** a clean-clone `.ci/run` (empty HOME, 8
+  cores) took 10.9 min of wall time and 57 core-minutes (3172 s user, 226 s system, from
+  `/usr/bin/time`), SIGNOFF PASS on all four configurations; the phaser rows took 290 s
+  of wall time and its faults 51 s, the crossed corners 124 s beside the controller's
+  flow. Before the drawn driver it was 24.6 min and 156 core-minutes. The merged fingers
+  and the trim's quadrant nodesets more than paid for the driver's 119 extracted
+  MOSFETs.
+
