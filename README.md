@@ -165,7 +165,7 @@ the same figures to within 0.003 dB (design notes).
 `signoff sim signoff/phaser.toml BENCH --corner tt` runs one bench at one corner while
 designing; the block benches `blk_ppf`, `blk_vm_core`, `blk_driver` and
 `blk_driver_p1db` run each leaf against stand-ins, and `bias_loop` the vcm regulator's
-loop.
+loop; `signoff sim signoff/driver.toml codes` runs the driver's own rows.
 
 ## Tools this project needs
 
@@ -205,8 +205,8 @@ loop.
   demodulation of the posts (`carrier.tcl`), and the plot and record generators.
 - `tests/` tcltest cases, their inputs in `tests/cases/`, and the planted faults
   (`faults/*.patch`, each a deliberate test bug that sign-off applies to a copy).
-- `signoff/` the configurations `phaser.toml`, `vm_core.toml` and `crossed.toml`, the
-  locked limits (an unchanged copy) and the pending list.
+- `signoff/` the configurations `phaser.toml`, `vm_core.toml`, `driver.toml` and
+  `crossed.toml`, the locked limits (an unchanged copy) and the pending list.
 - `doc/` the datasheet, `design_review.rst` (the review findings with their fixes and
   runs), `design-notes.md` (each design failure met: cause and fix), `controller.md`,
   `records/` (results of the long make targets) and `plots/`.
