@@ -61,13 +61,7 @@ proc pair_probes {netlist path} {
 
 # One measurement's control lines.
 proc measure_lines {kind seq code drv hi probes} {
-    set out [list "echo @@rec $seq" "alter vseq dc=$seq"]
-    foreach b {6 5 4 3 2 1 0} {
-        lappend out "alter vvm$b dc=[expr {(($code >> $b) & 1) ? $hi : 0}]"
-    }
-    foreach b {2 1 0} {
-        lappend out "alter vdrv$b dc=[expr {(($drv >> $b) & 1) ? $hi : 0}]"
-    }
+    set out [concat [list "echo @@rec $seq" "alter vseq dc=$seq"] [trim::code_alters $code $drv $hi]]
     lappend out "destroy all" "ac lin 3 2.40e9 2.48e9" "let nf = length(frequency)"
     switch -- $kind {
         ppf {
@@ -168,17 +162,11 @@ set numdgt=10
 "
 }
 
-# A deck that prints every node of the circuit at code 15, drv 4: the nodesets of the
-# decks that sweep it.
+# A deck that prints every node of the circuit at the trim's representative point of
+# quadrant q0 (code 15, drv 4): the nodesets of the decks that sweep it.
 proc write_op_deck {path kind header netlist hi} {
     set text [deck_head $kind $header $netlist {}]
-    foreach b {6 5 4 3 2 1 0} {
-        append text "alter vvm$b dc=[expr {((15 >> $b) & 1) ? $hi : 0}]\n"
-    }
-    foreach b {2 1 0} {
-        append text "alter vdrv$b dc=[expr {((4 >> $b) & 1) ? $hi : 0}]\n"
-    }
-    append text "op\nprint all\n.endc\n.end\n"
+    append text [join [trim::code_alters {*}[trim::nodeset_rep q0] $hi] \n] "\nop\nprint all\n.endc\n.end\n"
     set f [open $path w]
     puts -nonewline $f $text
     close $f

@@ -138,17 +138,6 @@ proc use_condition {cond} {
     set condition $cond
 }
 
-proc code_cmds {code drv hi} {
-    set cmds {}
-    foreach b {6 5 4 3 2 1 0} {
-        lappend cmds "alter vvm$b dc=[expr {(($code >> $b) & 1) ? $hi : 0}]"
-    }
-    foreach b {2 1 0} {
-        lappend cmds "alter vdrv$b dc=[expr {(($drv >> $b) & 1) ? $hi : 0}]"
-    }
-    return $cmds
-}
-
 # The process of a group at the current condition, started on first use. Its nodesets
 # are the group's representative operating point, solved in a running process of this
 # condition, else in one of the previous condition brought to this one, else in a process
@@ -172,7 +161,7 @@ proc process_for {group} {
         sim $solver [concat [list "set num_threads=1" "set numdgt=10" "set noaskquit"] [condition_cmds $condition]]
     }
     # every node is printed once the saves are deleted; a measuring solver gets them back
-    set lines [sim $solver [concat [list "delete all"] [code_cmds $code $drv [dict get $condition hi]] \
+    set lines [sim $solver [concat [list "delete all"] [trim::code_alters $code $drv [dict get $condition hi]] \
         [list op "print all" "rusage totiter" "save [join $saves]"]]]
     lappend solves [newton $solver $lines]
     set nodesets [trim::nodeset_lines $lines [dict get $condition vdd]]
@@ -222,7 +211,7 @@ proc measure_one {seq code drv hi} {
     global probes sim iters
     if {[catch {trim::nodeset_group $code} group]} { fail $group }
     set name [process_for $group]
-    set cmds [concat [list "alter vseq dc=$seq"] [code_cmds $code $drv $hi]]
+    set cmds [concat [list "alter vseq dc=$seq"] [trim::code_alters $code $drv $hi]]
     lappend cmds "destroy all" "ac lin 3 2.40e9 2.48e9" \
         "let rb_s = 2*(v(rf_outp)-v(rf_outn))"
     foreach k {0 1 2} {

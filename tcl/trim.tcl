@@ -27,6 +27,18 @@ proc trim::code_sources {} {
     return "[join $lines \n]\n"
 }
 
+# The `alter` commands that put code and drv on those sources, logic high at hi.
+proc trim::code_alters {code drv hi} {
+    set cmds {}
+    foreach b {6 5 4 3 2 1 0} {
+        lappend cmds "alter vvm$b dc=[expr {(($code >> $b) & 1) ? $hi : 0}]"
+    }
+    foreach b {2 1 0} {
+        lappend cmds "alter vdrv$b dc=[expr {(($drv >> $b) & 1) ? $hi : 0}]"
+    }
+    return $cmds
+}
+
 # Every pick below breaks ties towards the lower code (or driver code) and does not
 # depend on the order of the records.
 

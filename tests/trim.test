@@ -578,4 +578,8 @@ test nodeset-3 {nodesets: node voltages off the rails only, at the condition's v
     trim::nodeset_lines $lines 1.62
 } -result {{.nodeset v(xchan.vcm)=0.81} {.nodeset v(xchan.xdrv.td)=1.79}}
 
+test code-alters-1 {code and drv bits onto their sources, MSB first, logic high as given} -body {
+    trim::code_alters 77 6 1.62
+} -result {{alter vvm6 dc=1.62} {alter vvm5 dc=0} {alter vvm4 dc=0} {alter vvm3 dc=1.62} {alter vvm2 dc=1.62} {alter vvm1 dc=0} {alter vvm0 dc=1.62} {alter vdrv2 dc=1.62} {alter vdrv1 dc=1.62} {alter vdrv0 dc=0}}
+
 cleanupTests
