@@ -71,7 +71,8 @@ the same figures with the trim procedure and the plots.
 The driver's extracted wiring is larger than the 10 fF that each of its RF nets carried
 in the schematic: s1p 44.7 fF and s1n 46.2 fF (12.9 fF of each to the stage-1 tail),
 rf_outp 29.9 fF and rf_outn 28.3 fF (about 17 fF of each to the stage-2 tail), vmp
-13.7 fF and vmn 14.6 fF, each the sum of that net's extracted couplings. The route from
+13.7 fF and vmn 14.6 fF, each the sum of that net's couplings in the extracted netlist
+of `signoff extract signoff/driver.toml driver`. The route from
 vm_core to the driver adds an estimated 7.5 fF to each of vmp and vmn in
 `cells/phaser_channel.sp` (15 um of met2 between vss shields). Together they cost about
 0.5 dB of levelled gain and 0.24 dB of op1db at the worst condition (ff, 1.62 V, 85 C).
