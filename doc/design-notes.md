@@ -573,7 +573,9 @@ t2 27 via2 at the bypass and 20 at the source bar, tl 12 and 12, each stage-2 lo
   cores) took 10.9 min of wall time and 57 core-minutes (3172 s user, 226 s system, from
   `/usr/bin/time`), SIGNOFF PASS on all four configurations; the phaser rows took 290 s
   of wall time and its faults 51 s, the crossed corners 124 s beside the controller's
-  flow. Before the drawn driver it was 24.6 min and 156 core-minutes. The merged fingers
+  flow. A second clean-clone run, after the code alters were shared between the trim
+  and the model, took 9.9 min and 52 core-minutes (2923 s user, 207 s system) and gave
+  the same values. Before the drawn driver it was 24.6 min and 156 core-minutes. The merged fingers
   and the trim's quadrant nodesets more than paid for the driver's 119 extracted
   MOSFETs.
 
