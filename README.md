@@ -28,8 +28,9 @@ figure is taken with both extracted netlists in place.
 project's pending list. A clean-clone run of `.ci/run` took 9.9 min and 52
 core-minutes of CPU (user and system time of `/usr/bin/time`) on 8 cores, against the
 project's budget of 30 min and 160 core-minutes (an earlier run of the same circuit took
-10.9 min and 57 core-minutes). The channel figures below come from that run. They are simulated with the extracted vm_core and driver (each device's
-parallel fingers merged into one, `make extract`) and the schematics of ppf and bias;
+10.9 min and 57 core-minutes). The channel figures below come from that run. They are
+simulated with the extracted vm_core and driver (each device's parallel fingers merged
+into one, `make extract`) and the schematics of ppf and bias;
 the signoff table marks these rows "on the schematic" because two of the four blocks
 are still simulated as schematics. The column "schematic driver" gives each figure as
 it was with the driver's schematic (with its 10 fF wire loads) in place of its layout,
